@@ -1,0 +1,41 @@
+sawtooth frequency against IB3 over the frequency-setting range
+.include $ROOT/spice/sawtooth.spice
+.include $ROOT/benches/loads.spice
+
+.param setting=0.40
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vload load_vdd 0 {vdd}
+vreference reference_source 0 pwl(0 0 1u 0.60)
+rreference reference_source vref 1k
+vsetting setting_source 0 pwl(0 0 1u {setting})
+rsetting setting_source vfs 1k
+vcontrol control_source 0 pwl(0 0 1u 0.50)
+rcontrol control_source ea_inp 1k
+
+* the macro's blocks, with IB3 taken through an ammeter
+xreference vdd 0 vref vref iref vtoi
+xfrequency vdd 0 vfs vref ifs vtoi
+xbias vdd 0 iref ifs vref ib2 ib3_bank bias_ok nb1 nb2 nb3 bias_bank
+vib3 ib3_bank ib3 0
+xsawtooth vdd 0 ib2 ib3 nb1 bias_ok ramp v0 clk sawtooth
+xerror vdd 0 ea_inp ea_out ea_out nb2 error_amp
+xcomparator vdd 0 ea_out ramp nb3 bias_ok pwm pwm_comp
+cwire_ramp ramp 0 20f
+xpwm_load load_vdd 0 pwm next_stage
+xclk_load load_vdd 0 clk next_stage
+
+* each run lasts about eight periods of the slowest corner
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+foreach vfs 0.07 0.10 0.15 0.25 0.35 0.45 0.55 0.60
+  alterparam setting=$vfs
+  reset
+  let stop = 1.5e-6 + 8 * 0.4 / (0.77e6 * $vfs)
+  tran 1n $&stop 0 2n
+  wrdata ftrack_{$vfs}.txt v(clk) i(vib3)
+end
+.endc
+.end

@@ -1,0 +1,8 @@
+* next-stage loads of the macro outputs
+
+.subckt next_stage vdd vss in
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire in vss 20f
+cout out vss 2f
+.ends

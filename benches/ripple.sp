@@ -1,0 +1,39 @@
+pwm_mod duty cycle with 50 mVpp at 20 MHz on vdd, cycle by cycle against a clean run
+.include $ROOT/spice/sawtooth.spice
+.include $ROOT/spice/pwm_mod.spice
+.include $ROOT/benches/loads.spice
+
+* the ripple's phase is stepped because the ramp runs at nearly 1/20 of 20 MHz
+.param amplitude=0.025 phase=0
+vsupply vdd_clean 0 pwl(0 0 1u {vdd})
+vripple vdd vdd_clean sin(0 {amplitude} 20e6 0 0 {phase})
+vload load_vdd 0 {vdd}
+vreference reference_source 0 pwl(0 0 1u 0.60)
+rreference reference_source vref 1k
+vsetting setting_source 0 pwl(0 0 1u 0.40)
+rsetting setting_source vfs 1k
+vcontrol control_source 0 pwl(0 0 1u 0.30 12u 0.30 12.05u 0.50 20u 0.50 20.05u 0.70)
+rcontrol control_source ea_inp 1k
+
+xmacro vdd 0 vref vfs ea_inp ea_out ea_out pwm clk pwm_mod
+xpwm_load load_vdd 0 pwm next_stage
+xclk_load load_vdd 0 clk next_stage
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+alterparam amplitude=0
+reset
+tran 0.5n 28u 0 1n
+wrdata ripple_clean.txt v(pwm) v(clk) v(ea_inp)
+foreach phase 0 90 180 270
+  alterparam amplitude=0.025
+  alterparam phase=$phase
+  reset
+  tran 0.5n 28u 0 1n
+  wrdata ripple_{$phase}.txt v(pwm) v(clk) v(ea_inp) v(ea_out) v(xmacro.v0) v(xmacro.xsawtooth.threshold)
+end
+.endc
+.end

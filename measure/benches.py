@@ -1,0 +1,219 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import fit, waveform
+from measure.table import MeasurementError, read_table, report
+
+SETTLE = 3e-6
+RIPPLE_FREQUENCY = 20e6
+
+
+def level_windows(time, control, start, step=0.02):
+    """Intervals after start over which a stepped control voltage holds, with the level of each."""
+    grid = np.arange(start, time[-1], 10e-9)
+    sample = np.interp(grid, time, control)
+    jumps = np.nonzero(np.abs(np.diff(sample)) > step / 10)[0]
+
+    edges = [start]
+    for index in jumps:
+        if grid[index] - edges[-1] > 100e-9:
+            edges.append(grid[index])
+    edges.append(time[-1])
+
+    windows = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (grid > begin + 100e-9) & (grid < end)
+        if np.any(inside):
+            windows.append((begin, end, float(np.median(sample[inside]))))
+    return windows
+
+
+def macro(folder, vdd):
+    data = read_table(folder / "macro.txt", ["v(pwm)", "v(clk)"])
+    time = data["time"]
+    start = 4e-6
+    _, duties = waveform.duty_cycles(time, data["v(pwm)"], vdd / 2, start)
+    if len(duties) < 4:
+        raise MeasurementError(f"{len(duties)} whole pwm cycles after {start:.3g} s, 4 needed")
+    return {
+        "freq_khz": waveform.frequency(time, data["v(clk)"], vdd / 2, start, cycles=4) / 1e3,
+        "duty_mid_pct": float(np.mean(duties)),
+    }
+
+
+def fstab(folder, vdd):
+    frequencies = {}
+    for level in ("1.8", "1.62", "1.98"):
+        for temperature in ("27", "-40", "125"):
+            data = read_table(folder / f"fstab_{level}_{temperature}.txt", ["v(clk)"])
+            frequencies[level, temperature] = waveform.frequency(
+                data["time"], data["v(clk)"], float(level) / 2, SETTLE, cycles=3)
+
+    reference = frequencies["1.8", "27"]
+    deviation = {key: 100 * abs(value / reference - 1) for key, value in frequencies.items()}
+    return {
+        "f_ref_khz": reference / 1e3,
+        "dev_pct": max(deviation.values()),
+        "temp_dev_pct": max(value for (level, _), value in deviation.items() if level == "1.8"),
+    }
+
+
+def ftrack(folder, vdd):
+    files = sorted(folder.glob("ftrack_*.txt"))
+    if len(files) < 5:
+        raise MeasurementError(f"{len(files)} frequency-setting runs found, 5 needed")
+
+    currents, frequencies = [], []
+    for path in files:
+        data = read_table(path, ["v(clk)", "i(vib3)"])
+        time, clk = data["time"], data["v(clk)"]
+        rises = waveform.crossings(time, clk, vdd / 2, "rise")
+        if len(rises) < 5:
+            raise MeasurementError(f"{path.name}: {len(rises)} clock edges, 5 needed")
+        begin = rises[2]
+        frequencies.append(waveform.frequency(time, clk, vdd / 2, begin, cycles=2))
+        currents.append(waveform.mean_over_cycles(time, data["i(vib3)"], clk, vdd / 2, begin, len(rises) - 3))
+
+    return {
+        "lin_err_pct": fit.worst_deviation(currents, frequencies, relative=True),
+        "f_low_khz": min(frequencies) / 1e3,
+        "f_high_khz": max(frequencies) / 1e3,
+        "ib3_low_ua": min(currents) * 1e6,
+        "ib3_high_ua": max(currents) * 1e6,
+    }
+
+
+def duty_transfer(time, pwm, control, vdd):
+    """Steady duty at each held control level, after a settling time."""
+    levels, duties = [], []
+    for begin, end, level in level_windows(time, control, 1e-6):
+        if end - begin < SETTLE + 2e-6:
+            raise MeasurementError(f"control level {level:.3f} V is held for {end - begin:.3g} s only")
+        levels.append(level)
+        duties.append(waveform.steady_duty(time, pwm, vdd / 2, begin + SETTLE, end))
+    return np.array(levels), np.array(duties)
+
+
+def duty(folder, vdd):
+    data = read_table(folder / "duty.txt", ["v(pwm)", "v(ea_inp)"])
+    levels, duties = duty_transfer(data["time"], data["v(pwm)"], data["v(ea_inp)"], vdd)
+    inside = (duties >= 10) & (duties <= 90)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"{np.count_nonzero(inside)} control levels give 10 to 90% duty, 3 needed")
+    return {
+        "lin_err_pct": fit.worst_deviation(levels[inside], duties[inside]),
+        "min_pct": float(duties.min()),
+        "max_pct": float(duties.max()),
+    }
+
+
+def cycle_shift(clean, rippled, period):
+    """Largest duty change of a rippled cycle against the clean cycle that starts nearest to it."""
+    (clean_starts, clean_duties), (starts, duties) = clean, rippled
+    if len(clean_starts) == 0 or len(starts) == 0:
+        raise MeasurementError("no whole cycles to compare")
+    shifts = []
+    for begin, value in zip(starts, duties):
+        nearest = np.argmin(np.abs(clean_starts - begin))
+        if abs(clean_starts[nearest] - begin) > period / 2:
+            raise MeasurementError(f"no clean cycle near the rippled cycle at {begin:.4g} s")
+        shifts.append(value - clean_duties[nearest])
+    return fit.worst(shifts)
+
+
+def ripple(folder, vdd):
+    names = ["v(pwm)", "v(clk)", "v(ea_inp)"]
+    clean = read_table(folder / "ripple_clean.txt", names)
+    windows = level_windows(clean["time"], clean["v(ea_inp)"], 1e-6)
+    if len(windows) != 3:
+        raise MeasurementError(f"{len(windows)} control levels found in the clean run, 3 expected")
+    period = 1 / waveform.frequency(clean["time"], clean["v(clk)"], vdd / 2, SETTLE, cycles=3)
+
+    figures, shifts = {}, []
+    for phase in ("0", "90", "180", "270"):
+        rippled = read_table(folder / f"ripple_{phase}.txt", names)
+        for begin, end, _ in windows:
+            span = (begin + SETTLE, end - period / 4)
+            shifts.append(cycle_shift(
+                waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *span),
+                waveform.duty_cycles(rippled["time"], rippled["v(pwm)"], vdd / 2, *span),
+                period))
+    figures["duty_shift_pct"] = abs(fit.worst(shifts))
+
+    nodes = {"vh_ripple_mv": "v(xmacro.xsawtooth.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
+             "ea_out_ripple_mv": "v(ea_out)"}
+    rippled = read_table(folder / "ripple_0.txt", ["v(clk)", *nodes.values()])
+    begin = windows[1][0] + SETTLE
+    falls = waveform.crossings(rippled["time"], rippled["v(clk)"], vdd / 2, "fall")
+    start = falls[falls > begin][0] + 100e-9
+    for name, node in nodes.items():
+        amplitude = waveform.amplitude_at(rippled["time"], rippled[node], RIPPLE_FREQUENCY, start, 10)
+        figures[name] = amplitude * 1e3
+    return figures
+
+
+def startup_order(data, vdd):
+    """Whole clock cycles in the window, or 0 where pwm was high before bias_ok or before vfs was up."""
+    time = data["time"]
+    starts = []
+    for node in ("v(vdd)", "v(vref)", "v(vfs)"):
+        rising = np.nonzero(data[node] > 0.01 * data[node][-1])[0][0]
+        resting = np.nonzero(data[node][:rising] <= 0.001 * data[node][-1])[0]
+        starts.append(time[resting[-1]] if len(resting) else time[0])
+    last = max(starts)
+
+    high = data["v(pwm)"] > np.maximum(0.3, data["v(vdd)"] / 2)
+    ready = (data["v(xmacro.bias_ok)"] > vdd / 2) & (data["v(vfs)"] >= 0.07)
+    released = time[np.nonzero(ready)[0][0]] if np.any(ready) else np.inf
+    early = bool(np.any(high & (time < released)))
+
+    rises = waveform.crossings(time, data["v(clk)"], vdd / 2, "rise")
+    inside = rises[(rises >= last + 20e-6) & (rises <= last + 30e-6)]
+    if time[-1] < last + 30e-6 - 1e-9:
+        raise MeasurementError(f"the run ends at {time[-1]:.4g} s, before its counting window closes")
+    return (0 if early else max(len(inside) - 1, 0)), early
+
+
+def startup(folder, vdd):
+    names = ["v(clk)", "v(pwm)", "v(vdd)", "v(vref)", "v(vfs)", "v(xmacro.bias_ok)"]
+    figures = {}
+    for order in ("together", "reference_late", "reference_first", "setting_late"):
+        cycles, early = startup_order(read_table(folder / f"startup_{order}.txt", names), vdd)
+        figures[f"cycles_{order}"] = cycles
+        figures[f"early_pwm_{order}"] = int(early)
+    figures["cycles"] = min(figures[f"cycles_{order}"] for order in
+                            ("together", "reference_late", "reference_first", "setting_late"))
+    return figures
+
+
+def idd(folder, vdd):
+    data = read_table(folder / "idd.txt", ["v(clk)", "i(vsupply)"])
+    current = waveform.mean_over_cycles(data["time"], -data["i(vsupply)"], data["v(clk)"], vdd / 2, 5e-6, 5)
+    return {"total_ua": current * 1e6}
+
+
+BENCHES = {"macro": macro, "fstab": fstab, "ftrack": ftrack, "duty": duty, "ripple": ripple,
+           "startup": startup, "idd": idd}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure.benches {{{','.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    if "SIGNOFF_VDD" not in os.environ:
+        print("SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    try:
+        report(BENCHES[arguments[0]](folder, float(os.environ["SIGNOFF_VDD"])))
+    except MeasurementError as error:
+        print(f"{arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,122 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import benches, fit, loop, waveform
+from measure.table import MeasurementError, read_complex, read_table
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+def test_crossings_find_each_edge_where_it_is():
+    time = np.linspace(0, 2e-6, 2001)
+    value = 0.9 + 0.9 * np.sin(2 * np.pi * 1e6 * (time - 0.125e-6))
+    assert waveform.crossings(time, value, 0.9, "rise") == pytest.approx([0.125e-6, 1.125e-6], abs=1e-10)
+    assert waveform.crossings(time, value, 0.9, "fall") == pytest.approx([0.625e-6, 1.625e-6], abs=1e-10)
+
+
+def test_macro_reads_frequency_and_duty():
+    figures = benches.macro(CASES / "macro_30pct", VDD)
+    assert figures["freq_khz"] == pytest.approx(1000, rel=1e-3)
+    assert figures["duty_mid_pct"] == pytest.approx(30, abs=0.1)
+
+
+def test_steady_duty_of_a_waveform_with_no_edge():
+    time = np.array([0, 1e-6, 10e-6])
+    assert waveform.steady_duty(time, np.zeros(3), 0.9, 2e-6, 9e-6) == 0
+    assert waveform.steady_duty(time, np.full(3, VDD), 0.9, 2e-6, 9e-6) == 100
+
+
+def test_duty_transfer_of_a_straight_line():
+    figures = benches.duty(CASES / "duty_linear", VDD)
+    assert figures["lin_err_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["min_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["max_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_duty_transfer_with_one_bent_point():
+    # one point of nine, in the middle, raised by 1.8%, lies 8/9 of that from the fitted line
+    figures = benches.duty(CASES / "duty_bend", VDD)
+    assert figures["lin_err_pct"] == pytest.approx(1.6, abs=0.05)
+
+
+def test_worst_deviation_absolute_and_relative():
+    x = [1, 2, 3, 4, 5]
+    y = [10, 20, 30 + 0.9, 40, 50]
+    assert fit.worst_deviation(x, y) == pytest.approx(0.72)
+    assert fit.worst_deviation(x, y, relative=True) == pytest.approx(100 * 0.72 / 30.9)
+    assert fit.worst_deviation(x, [-v for v in y]) == pytest.approx(0.72)
+
+
+@pytest.mark.parametrize("values, expected", [([1.0, -3.0], -3.0), ([-3.0, 1.0], -3.0),
+                                              ([3.0, -1.0], 3.0), ([-1.0, 3.0], 3.0)])
+def test_worst_keeps_the_largest_in_either_order(values, expected):
+    assert fit.worst(values) == expected
+
+
+def test_cycle_shift_in_either_order():
+    starts = np.array([0.0, 1e-6, 2e-6])
+    clean = (starts, np.array([50.0, 50.0, 50.0]))
+    assert benches.cycle_shift(clean, (starts, np.array([50.2, 49.4, 50.1])), 1e-6) == pytest.approx(-0.6)
+    assert benches.cycle_shift(clean, (starts, np.array([49.4, 50.2, 50.1])), 1e-6) == pytest.approx(-0.6)
+    assert benches.cycle_shift(clean, (starts + 0.1e-6, np.array([50.7, 50.0, 50.0])), 1e-6) == \
+        pytest.approx(0.7)
+
+
+def test_amplitude_at_20_mhz():
+    time = np.linspace(0, 1e-6, 20001)
+    value = 0.25 + 0.012 * np.sin(2 * np.pi * 20e6 * time + 0.4) + 0.05 * np.sin(2 * np.pi * 60e6 * time)
+    assert waveform.amplitude_at(time, value, 20e6, 0.1e-6, 10) == pytest.approx(0.012, rel=1e-3)
+
+
+def test_mean_over_cycles():
+    time = np.linspace(0, 10e-6, 100001)
+    marker = np.where(np.mod(time, 1e-6) < 0.1e-6, VDD, 0.0)
+    current = 200e-6 + 50e-6 * np.sign(np.sin(2 * np.pi * 1e6 * time))
+    assert waveform.mean_over_cycles(time, current, marker, 0.9, 2e-6, 5) == pytest.approx(200e-6, rel=1e-3)
+
+
+def test_margins_of_a_two_pole_loop():
+    frequency, gain = read_complex(CASES / "loop_two_pole.txt", "loop")
+    dc_db, unity, margin = loop.margins(frequency, gain)
+    assert dc_db == pytest.approx(60, abs=0.01)
+    assert unity == pytest.approx(995e3, rel=0.01)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(995) + np.arctan(0.0995)), abs=0.2)
+
+
+def test_margins_refuse_a_loop_that_never_reaches_unity():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(MeasurementError):
+        loop.margins(frequency, np.full(61, 10.0 + 0j))
+
+
+def test_startup_counts_cycles_in_the_window():
+    names = ["v(clk)", "v(pwm)", "v(vdd)", "v(vref)", "v(vfs)", "v(xmacro.bias_ok)"]
+    data = read_table(CASES / "startup_clean" / "startup_reference_late.txt", names)
+    assert benches.startup_order(data, VDD) == (9, False)
+
+
+def test_startup_fails_a_pulse_before_bias_ok():
+    names = ["v(clk)", "v(pwm)", "v(vdd)", "v(vref)", "v(vfs)", "v(xmacro.bias_ok)"]
+    data = read_table(CASES / "startup_early" / "startup_reference_late.txt", names)
+    assert benches.startup_order(data, VDD) == (0, True)
+
+
+@pytest.mark.parametrize("case", ["garbled", "short_row", "missing"])
+def test_bad_input_fails(case):
+    with pytest.raises(MeasurementError):
+        benches.macro(CASES / case, VDD)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasurementError):
+        read_table(CASES / "macro_30pct" / "macro.txt", ["v(ramp)"])
+
+
+def test_command_line_fails_without_its_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert benches.main(["macro", str(tmp_path)]) == 1
+    assert benches.main(["macro", str(CASES / "macro_30pct")]) == 0
+    assert "freq_khz = " in capsys.readouterr().out
