@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import fit, waveform
-from measure.table import MeasurementError, read_table, report
+from measure import fit, loop, waveform
+from measure.table import MeasurementError, read_complex, read_table, report
 
 SETTLE = 3e-6
 RIPPLE_FREQUENCY = 20e6
@@ -189,6 +189,17 @@ def startup(folder, vdd):
     return figures
 
 
+def ea_loop(folder, vdd):
+    figures = {}
+    for duty, level in ((10, "0.30"), (50, "0.50"), (90, "0.70")):
+        frequency, gain = read_complex(folder / f"ea_loop_{level}.txt", "loop")
+        figures[f"gain_db_{duty}"], unity, figures[f"pm_deg_{duty}"] = loop.margins(frequency, gain)
+        figures[f"ugf_mhz_{duty}"] = unity / 1e6
+    figures["gain_db"] = min(figures[f"gain_db_{duty}"] for duty in (10, 50, 90))
+    figures["pm_deg"] = min(figures[f"pm_deg_{duty}"] for duty in (10, 50, 90))
+    return figures
+
+
 def idd(folder, vdd):
     data = read_table(folder / "idd.txt", ["v(clk)", "i(vsupply)"])
     current = waveform.mean_over_cycles(data["time"], -data["i(vsupply)"], data["v(clk)"], vdd / 2, 5e-6, 5)
@@ -196,7 +207,7 @@ def idd(folder, vdd):
 
 
 BENCHES = {"macro": macro, "fstab": fstab, "ftrack": ftrack, "duty": duty, "ripple": ripple,
-           "startup": startup, "idd": idd}
+           "startup": startup, "idd": idd, "ea_loop": ea_loop}
 
 
 def main(arguments):

@@ -92,6 +92,22 @@ def test_margins_refuse_a_loop_that_never_reaches_unity():
         loop.margins(frequency, np.full(61, 10.0 + 0j))
 
 
+@pytest.mark.parametrize("case", ["ea_loop_first", "ea_loop_last"])
+def test_ea_loop_keeps_the_weakest_point(case):
+    figures = benches.ea_loop(CASES / case, VDD)
+    weakest_margin = 180 - np.degrees(np.arctan(300e3 / 1e3) + np.arctan(300e3 / 2e6))
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(300), abs=0.01)
+    assert figures["pm_deg"] == pytest.approx(weakest_margin, abs=0.5)
+    assert figures["pm_deg_50"] == pytest.approx(180 - np.degrees(np.arctan(995) + np.arctan(0.0995)), abs=0.2)
+
+
+def test_ea_loop_fails_without_a_point(tmp_path):
+    for level in ("0.30", "0.50"):
+        (tmp_path / f"ea_loop_{level}.txt").write_text((CASES / "ea_loop_first" / f"ea_loop_{level}.txt").read_text())
+    with pytest.raises(MeasurementError):
+        benches.ea_loop(tmp_path, VDD)
+
+
 def test_startup_counts_cycles_in_the_window():
     names = ["v(clk)", "v(pwm)", "v(vdd)", "v(vref)", "v(vfs)", "v(xmacro.bias_ok)"]
     data = read_table(CASES / "startup_clean" / "startup_reference_late.txt", names)

@@ -103,16 +103,29 @@ def garbled_cases():
         "# written by tests/cases/make_cases.py\n time v(pwm) v(clk)\n 0 0 0\n 1e-9 1.8\n 2e-9 0 0\n")
 
 
-def loop_case():
-    """A two-pole loop gain, 60 dB at DC, poles at 1 kHz and 10 MHz, as wrdata writes an AC vector."""
+def two_pole(path, dc_gain, second_pole):
+    """A two-pole loop gain with its first pole at 1 kHz, as wrdata writes an AC vector."""
     frequency = np.logspace(0, 9, 181)
     s = 2j * np.pi * frequency
-    gain = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 10e6)))
+    gain = dc_gain / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole)))
     names = ["frequency", "loop", "loop"]
     rows = np.column_stack([frequency, gain.real, gain.imag])
     lines = ["# written by tests/cases/make_cases.py", "  ".join(names)]
     lines += ["  ".join(f"{value:.12e}" for value in row) for row in rows]
-    (HERE / "loop_two_pole.txt").write_text("\n".join(lines) + "\n")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_case():
+    two_pole(HERE / "loop_two_pole.txt", 1000, 10e6)
+
+
+def ea_loop_cases():
+    """Three duty points, the weakest gain and margin at the first point, then at the last."""
+    points = [(300, 2e6), (1000, 10e6), (3000, 30e6)]
+    for name, order in (("ea_loop_first", points), ("ea_loop_last", points[::-1])):
+        for level, (dc_gain, second_pole) in zip(("0.30", "0.50", "0.70"), order):
+            two_pole(HERE / name / f"ea_loop_{level}.txt", dc_gain, second_pole)
 
 
 if __name__ == "__main__":
@@ -123,3 +136,4 @@ if __name__ == "__main__":
     startup_case("startup_early", True)
     garbled_cases()
     loop_case()
+    ea_loop_cases()
