@@ -28,7 +28,7 @@ foreach temperature 27 -40 125
     alterparam supply=$level
     reset
     option temp=$temperature
-    tran 1n 9u 0 2n
+    tran 1n 13u 0 2n
     wrdata fstab_{$level}_{$temperature}.txt v(clk)
   end
 end

@@ -24,16 +24,17 @@ cwire_ramp ramp 0 20f
 xpwm_load load_vdd 0 pwm next_stage
 xclk_load load_vdd 0 clk next_stage
 
-* each run lasts about eight periods of the slowest corner
+* each run holds six periods of the slowest corner after the bias is up at 6 us,
+* and the sweep goes below 0.07 V so that ff_hot passes 250 kHz
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-foreach vfs 0.07 0.10 0.15 0.25 0.35 0.45 0.55 0.60
+foreach vfs 0.06 0.07 0.10 0.15 0.25 0.35 0.45 0.55 0.60
   alterparam setting=$vfs
   reset
-  let stop = 1.5e-6 + 8 * 0.4 / (0.77e6 * $vfs)
+  let stop = 6e-6 + 6 * 0.4 / (0.77e6 * $vfs)
   tran 1n $&stop 0 2n
   wrdata ftrack_{$vfs}.txt v(clk) i(vib3)
 end

@@ -18,32 +18,38 @@ xmacro vdd 0 vref vfs ea_inp ea_out ea_out pwm clk pwm_mod
 xpwm_load load_vdd 0 pwm next_stage
 xclk_load load_vdd 0 clk next_stage
 
-* cycles are counted from 20 us to 30 us after the last start
+* cycles are counted from 20 us to 30 us after the last start, in four orders
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-foreach order together reference_late reference_first setting_late
-  alterparam supply_delay=0
-  alterparam reference_delay=0
-  alterparam setting_delay=0
-  let stop = 30u
-  if $order eq reference_late
-    alterparam reference_delay=20u
-    let stop = 50u
-  end
-  if $order eq reference_first
-    alterparam supply_delay=20u
-    let stop = 50u
-  end
-  if $order eq setting_late
-    alterparam setting_delay=20u
-    let stop = 50u
-  end
-  reset
-  tran 1n $&stop 0 5n
-  wrdata startup_{$order}.txt v(clk) v(pwm) v(vdd) v(vref) v(vfs) v(xmacro.bias_ok)
-end
+alterparam supply_delay=0
+alterparam reference_delay=0
+alterparam setting_delay=0
+reset
+tran 1n 31u 0 5n
+wrdata startup_together.txt v(clk) v(pwm) v(vdd) v(vref) v(vfs) v(xmacro.bias_ok)
+
+alterparam supply_delay=0
+alterparam reference_delay=20u
+alterparam setting_delay=0
+reset
+tran 1n 51u 0 5n
+wrdata startup_reference_late.txt v(clk) v(pwm) v(vdd) v(vref) v(vfs) v(xmacro.bias_ok)
+
+alterparam supply_delay=20u
+alterparam reference_delay=0
+alterparam setting_delay=0
+reset
+tran 1n 51u 0 5n
+wrdata startup_reference_first.txt v(clk) v(pwm) v(vdd) v(vref) v(vfs) v(xmacro.bias_ok)
+
+alterparam supply_delay=0
+alterparam reference_delay=0
+alterparam setting_delay=20u
+reset
+tran 1n 51u 0 5n
+wrdata startup_setting_late.txt v(clk) v(pwm) v(vdd) v(vref) v(vfs) v(xmacro.bias_ok)
 .endc
 .end

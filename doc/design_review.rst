@@ -20,7 +20,7 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
    * - R2
      - Untrimmed frequency goes as 1/(RC), so a vfs range of 0.15 to 0.6 V reaches neither 1 MHz at ss_cold nor 250 kHz at ff_hot.
      - high
-     - RFS gives 1 MHz at vfs = 0.40 V at tt, and vfs spans 0.07 to 0.60 V. The tracking bench sweeps vfs until both ends are passed.
+     - RFS gives 1 MHz at vfs = 0.40 V at tt. The tracking bench sweeps vfs from 0.06 to 0.60 V, which passes both ends at every corner.
      - ftrack (freq_tracking_low, freq_tracking_high, freq_tracking)
    * - R3
      - A pfet_01v8 mirror diode drops 1.27 V at 10 uA at ss, -40 C, which 1.62 V cannot hold, so IREF and every tail collapse.
@@ -51,12 +51,12 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - With vdd up and vref still at 0, every bias current is zero, the ramp charges towards vdd and an unbiased comparator may hold pwm high.
      - medium
      - bias_ok holds the reset switch on and pwm low until a copy of IREF passes half its value. The vtoi amplifiers are biased from vref itself.
-     - startup (startup), orders together, reference_late and reference_first
+     - startup (startup, pwm_low_until_ready), orders together, reference_late and reference_first
    * - C1
      - With vdd and vref up and vfs still at 0, bias_ok rises on IREF alone. IB3 is zero, the ramp rests at v0 below ea_out, and the comparator holds pwm high until vfs arrives. None of the three power-up orders raised vfs last.
      - high
-     - bias_ok also needs a copy of IFS above a floor set below its value at vfs = 0.07 V. A fourth power-up order raises vfs 20 us late, and a run in which pwm is high before bias_ok or before vfs reaches 0.07 V counts no cycles.
-     - startup (startup), order setting_late
+     - bias_ok also needs a copy of IFS above IREF/16, which is crossed near vfs = 30 mV, below the lowest setting of 0.07 V. A fourth power-up order raises vfs 20 us late. A run in which pwm is high before bias_ok, or while vfs is below 20 mV, counts no cycles and sets the figure of the project's own row.
+     - startup (startup, pwm_low_until_ready), order setting_late, and the planted fault ``tests/faults/bias_ok_ignores_setting.patch``
    * - C2
      - The specification judges rows on the extracted netlist where the core is drawn and requires DRC and LVS through a configuration of kind analog. With only the configuration of kind models, 50 fF of layout capacitance on the threshold node or an LVS error in the core would pass every row.
      - high

@@ -8,7 +8,17 @@ from measure import fit, loop, waveform
 from measure.table import MeasurementError, read_complex, read_table, report
 
 SETTLE = 3e-6
+
+# the bias is up by 5 us after the supply at ss_cold, so steady cycles are taken from here on
+BIAS_UP = 6e-6
+
+# the follower, with unity gain above 20 MHz, settles a 50 mV control step well within a microsecond
+DUTY_SETTLE = 1.5e-6
 RIPPLE_FREQUENCY = 20e6
+POWER_UP_ORDERS = ("together", "reference_late", "reference_first", "setting_late")
+
+# vfs below this holds IB3 under a quarter of its lowest setting, so the ramp cannot run yet
+SETTING_UP = 0.02
 
 
 def level_windows(time, control, start, step=0.02):
@@ -34,7 +44,7 @@ def level_windows(time, control, start, step=0.02):
 def macro(folder, vdd):
     data = read_table(folder / "macro.txt", ["v(pwm)", "v(clk)"])
     time = data["time"]
-    start = 4e-6
+    start = BIAS_UP
     _, duties = waveform.duty_cycles(time, data["v(pwm)"], vdd / 2, start)
     if len(duties) < 4:
         raise MeasurementError(f"{len(duties)} whole pwm cycles after {start:.3g} s, 4 needed")
@@ -50,7 +60,7 @@ def fstab(folder, vdd):
         for temperature in ("27", "-40", "125"):
             data = read_table(folder / f"fstab_{level}_{temperature}.txt", ["v(clk)"])
             frequencies[level, temperature] = waveform.frequency(
-                data["time"], data["v(clk)"], float(level) / 2, SETTLE, cycles=3)
+                data["time"], data["v(clk)"], float(level) / 2, BIAS_UP, cycles=3)
 
     reference = frequencies["1.8", "27"]
     deviation = {key: 100 * abs(value / reference - 1) for key, value in frequencies.items()}
@@ -71,11 +81,12 @@ def ftrack(folder, vdd):
         data = read_table(path, ["v(clk)", "i(vib3)"])
         time, clk = data["time"], data["v(clk)"]
         rises = waveform.crossings(time, clk, vdd / 2, "rise")
-        if len(rises) < 5:
-            raise MeasurementError(f"{path.name}: {len(rises)} clock edges, 5 needed")
-        begin = rises[2]
-        frequencies.append(waveform.frequency(time, clk, vdd / 2, begin, cycles=2))
-        currents.append(waveform.mean_over_cycles(time, data["i(vib3)"], clk, vdd / 2, begin, len(rises) - 3))
+        rises = rises[rises >= BIAS_UP]
+        if len(rises) < 4:
+            raise MeasurementError(f"{path.name}: {len(rises)} clock edges after {BIAS_UP:.3g} s, 4 needed")
+        cycles = len(rises) - 1
+        frequencies.append(waveform.frequency(time, clk, vdd / 2, BIAS_UP, cycles=cycles))
+        currents.append(waveform.mean_over_cycles(time, data["i(vib3)"], clk, vdd / 2, BIAS_UP, cycles))
 
     return {
         "lin_err_pct": fit.worst_deviation(currents, frequencies, relative=True),
@@ -90,10 +101,10 @@ def duty_transfer(time, pwm, control, vdd):
     """Steady duty at each held control level, after a settling time."""
     levels, duties = [], []
     for begin, end, level in level_windows(time, control, 1e-6):
-        if end - begin < SETTLE + 2e-6:
+        if end - begin < DUTY_SETTLE + 3e-6:
             raise MeasurementError(f"control level {level:.3f} V is held for {end - begin:.3g} s only")
         levels.append(level)
-        duties.append(waveform.steady_duty(time, pwm, vdd / 2, begin + SETTLE, end))
+        duties.append(waveform.steady_duty(time, pwm, vdd / 2, max(begin + DUTY_SETTLE, BIAS_UP), end))
     return np.array(levels), np.array(duties)
 
 
@@ -143,7 +154,7 @@ def ripple(folder, vdd):
                 period))
     figures["duty_shift_pct"] = abs(fit.worst(shifts))
 
-    nodes = {"vh_ripple_mv": "v(xmacro.xsawtooth.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
+    nodes = {"vh_ripple_mv": "v(xmacro.xsawtooth.xschmitt.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
              "ea_out_ripple_mv": "v(ea_out)"}
     rippled = read_table(folder / "ripple_0.txt", ["v(clk)", *nodes.values()])
     begin = windows[1][0] + SETTLE
@@ -156,7 +167,7 @@ def ripple(folder, vdd):
 
 
 def startup_order(data, vdd):
-    """Whole clock cycles in the window, or 0 where pwm was high before bias_ok or before vfs was up."""
+    """Whole clock cycles in the window, and whether pwm was high before bias_ok or before vfs was up."""
     time = data["time"]
     starts = []
     for node in ("v(vdd)", "v(vref)", "v(vfs)"):
@@ -166,7 +177,7 @@ def startup_order(data, vdd):
     last = max(starts)
 
     high = data["v(pwm)"] > np.maximum(0.3, data["v(vdd)"] / 2)
-    ready = (data["v(xmacro.bias_ok)"] > vdd / 2) & (data["v(vfs)"] >= 0.07)
+    ready = (data["v(xmacro.bias_ok)"] > vdd / 2) & (data["v(vfs)"] >= SETTING_UP)
     released = time[np.nonzero(ready)[0][0]] if np.any(ready) else np.inf
     early = bool(np.any(high & (time < released)))
 
@@ -180,12 +191,12 @@ def startup_order(data, vdd):
 def startup(folder, vdd):
     names = ["v(clk)", "v(pwm)", "v(vdd)", "v(vref)", "v(vfs)", "v(xmacro.bias_ok)"]
     figures = {}
-    for order in ("together", "reference_late", "reference_first", "setting_late"):
+    for order in POWER_UP_ORDERS:
         cycles, early = startup_order(read_table(folder / f"startup_{order}.txt", names), vdd)
         figures[f"cycles_{order}"] = cycles
         figures[f"early_pwm_{order}"] = int(early)
-    figures["cycles"] = min(figures[f"cycles_{order}"] for order in
-                            ("together", "reference_late", "reference_first", "setting_late"))
+    figures["cycles"] = min(figures[f"cycles_{order}"] for order in POWER_UP_ORDERS)
+    figures["early_pwm"] = max(figures[f"early_pwm_{order}"] for order in POWER_UP_ORDERS)
     return figures
 
 
@@ -202,7 +213,7 @@ def ea_loop(folder, vdd):
 
 def idd(folder, vdd):
     data = read_table(folder / "idd.txt", ["v(clk)", "i(vsupply)"])
-    current = waveform.mean_over_cycles(data["time"], -data["i(vsupply)"], data["v(clk)"], vdd / 2, 5e-6, 5)
+    current = waveform.mean_over_cycles(data["time"], -data["i(vsupply)"], data["v(clk)"], vdd / 2, BIAS_UP, 5)
     return {"total_ua": current * 1e6}
 
 

@@ -120,6 +120,12 @@ def test_startup_fails_a_pulse_before_bias_ok():
     assert benches.startup_order(data, VDD) == (0, True)
 
 
+def test_startup_fails_a_pulse_before_vfs():
+    names = ["v(clk)", "v(pwm)", "v(vdd)", "v(vref)", "v(vfs)", "v(xmacro.bias_ok)"]
+    data = read_table(CASES / "startup_setting_late" / "startup_setting_late.txt", names)
+    assert benches.startup_order(data, VDD) == (0, True)
+
+
 @pytest.mark.parametrize("case", ["garbled", "short_row", "missing"])
 def test_bad_input_fails(case):
     with pytest.raises(MeasurementError):

@@ -94,6 +94,26 @@ def startup_case(name, pwm_early):
     })
 
 
+def setting_late_case(name):
+    """vfs 20 us late; bias_ok rises with IREF alone at 12 us, so pwm sits high until vfs starts."""
+    stop, release, period = 50e-6, 22e-6, 1e-6
+    starts = np.arange(release, stop - period, period)
+    clk_time, clk = pulses(starts, [20e-9] * len(starts), stop)
+    pwm_time, pwm = pulses([12e-6] + list(starts[1:]), [release - 12e-6] + [0.5 * period] * (len(starts) - 1), stop)
+
+    ramps = [0.0, 10e-6, 12e-6 - EDGE, 12e-6, 20e-6, 30e-6]
+    grid = np.unique(np.concatenate([clk_time, pwm_time, ramps, [stop]]))
+    write(HERE / name / "startup_setting_late.txt", {
+        "time": grid,
+        "v(clk)": on_grid(grid, clk_time, clk),
+        "v(pwm)": on_grid(grid, pwm_time, pwm),
+        "v(vdd)": np.interp(grid, [0, 10e-6], [0, VDD]),
+        "v(vref)": np.interp(grid, [0, 10e-6], [0, 0.6]),
+        "v(vfs)": np.interp(grid, [0, 20e-6, 30e-6], [0, 0, 0.4]),
+        "v(xmacro.bias_ok)": np.interp(grid, [0, 12e-6 - EDGE, 12e-6], [0, 0, VDD]),
+    })
+
+
 def garbled_cases():
     (HERE / "garbled").mkdir(exist_ok=True)
     (HERE / "garbled" / "macro.txt").write_text(
@@ -134,6 +154,7 @@ if __name__ == "__main__":
     duty_case("duty_bend", 1.8)
     startup_case("startup_clean", False)
     startup_case("startup_early", True)
+    setting_late_case("startup_setting_late")
     garbled_cases()
     loop_case()
     ea_loop_cases()

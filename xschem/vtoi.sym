@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 40 80 40 {}
+L 4 -80 -40 -80 40 {}
+L 4 80 -40 80 40 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=vdd dir=inout}
+L 4 80 -20 100 -20 {}
+T {vdd} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vss dir=inout}
+L 4 80 0 100 0 {}
+T {vss} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vin dir=in}
+L 4 -80 -20 -100 -20 {}
+T {vin} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vref dir=in}
+L 4 -80 0 -100 0 {}
+T {vref} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=iout dir=out}
+L 4 80 20 100 20 {}
+T {iout} 75 14 0 1 0.2 0.2 {}
+T {@symname} -40 -60 0 0 0.25 0.25 {}
+T {@name} -40 45 0 0 0.2 0.2 {}
