@@ -67,3 +67,10 @@ Schmitt trigger held in reset under mismatch
 --------------------------------------------
 
 In one of the ten mismatch samples at tt the ramp was held at v0 from the first reset on, and pwm stayed high. The switch holds the ramp at v0 until OTA1 sees it below VL, which is only IB2·R2/16 = 31 mV above v0, and OTA1's offset spread about 12 mV rms with its 1.5/0.5 nfet loads, from slow transient runs of the Schmitt trigger alone over ten seeds. The loads were made 3/2, which brings the spread to about 5.5 mV rms in the same runs, and the input pair was kept small so that the threshold node stays within its capacitance budget.
+
+Duty spread over mismatch
+-------------------------
+
+Over the ten mismatch samples at tt, duty at mid-window spans 46.1 to 58.3%, inside the 40 to 60% of function_mismatch with 1.7% to spare. Probing the samples showed several contributions of similar size. The reference vtoi's offset is about 5 mV rms, so IREF moves by about 1% rms. IB2 moves by about 2% rms against IREF in the bias bank's mirrors. The comparator's offset is about 6.5 mV rms, and the error amplifier adds a few millivolts. Duty falls by about 1% for each 1% of IB2, because v0 and the window both scale with IB2.
+
+Larger mirrors in bias_bank and a 16/1 comparator pair with 5/4 loads narrowed the spread to 48.2 to 57.2%. The comparator's delay then grew so much that at ff_hot the 0.70 V control level left no whole pwm cycle in the ripple bench, and with the larger mirrors the temperature deviation of f at ff_hot rose from 1.19 to 1.73%. Both changes were taken back, and the spread is left for the mismatch work on the blocks.

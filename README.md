@@ -15,7 +15,34 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
 
 The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm is high while the ramp is below ea_out. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up.
 
-RESULTS
+## Results
+
+The figures below come from one run of `.ci/run` on a fresh clone of commit a656e4d, which ran `signoff run signoff/pwm_mod.toml` at the three corners of the specification. Every block was simulated from its schematic netlist with junction areas and estimated wire loads, since no layout has been drawn yet. The verdict of that run was SIGNOFF OPEN, with only the items of signoff/pending open.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typ | macro.freq_khz | 900 to 1100 kHz | 994.9 | | |
+| function | macro.duty_mid_pct | 40 to 60% | 50.07 | 47.49 | 54.75 |
+| function_mismatch | macro.duty_mid_pct | 40 to 60% | 46.08 to 58.33 over 10 samples | | |
+| freq_supply_temp | fstab.dev_pct | at most 5% | 1.425 | 1.448 | 1.377 |
+| freq_temp_stretch | fstab.temp_dev_pct | at most 2% (stretch) | 1.138 | 1.121 | 1.188 |
+| freq_tracking | ftrack.lin_err_pct | at most 3% | 1.570 | 1.594 | 1.742 |
+| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.1 | 121.7 | 223.0 |
+| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1466 | 1124 | 1937 |
+| duty_linearity | duty.lin_err_pct | at most 2% abs | 0.137 | 0.039 | 0.107 |
+| duty_span_low | duty.min_pct | at most 10% | 0 | 0 | 0 |
+| duty_span_high | duty.max_pct | at least 90% | 100 | 100 | 100 |
+| ripple_duty | ripple.duty_shift_pct | at most 0.5% abs | 0.230 | 0.367 | 0.384 |
+| retrace | retrace.frac_pct | at most 3% | 1.210 | 1.079 | 1.203 |
+| ea_gain | ea_loop.gain_db | at least 55 dB | 67.90 | 68.26 | 65.36 |
+| ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 82.17 | 88.60 | 74.00 |
+| supply_current | idd.total_ua | at most 400 uA | 258.3 | | |
+| bias_stability | bias_loop.pm_deg | at least 60 deg | 82.66 | 85.38 | 80.15 |
+| startup | startup.cycles | at least 5 | 9 | 6 | 12 |
+| pwm_low_until_ready | startup.early_pwm | 0 | 0 | 0 | 0 |
+| model_agreement | model.duty_err_pct | at most 1% abs | not built | | |
+
+Empty cells are corners at which the specification does not judge the row. Both planted faults were caught in the same run. The drawn sawtooth core, its configuration of kind analog, the model and the faults that come with them are not built yet, and they are listed in signoff/pending.
 
 ## Ports
 
