@@ -17,6 +17,9 @@ DUTY_SETTLE = 1.5e-6
 RIPPLE_FREQUENCY = 20e6
 POWER_UP_ORDERS = ("together", "reference_late", "reference_first", "setting_late")
 
+# duty point and the control level that gives it
+EA_POINTS = ((10, "0.30"), (50, "0.50"), (90, "0.70"))
+
 # vfs below this holds IB3 under a quarter of its lowest setting, so the ramp cannot run yet
 SETTING_UP = 0.02
 
@@ -202,12 +205,12 @@ def startup(folder, vdd):
 
 def ea_loop(folder, vdd):
     figures = {}
-    for duty, level in ((10, "0.30"), (50, "0.50"), (90, "0.70")):
+    for duty, level in EA_POINTS:
         frequency, gain = read_complex(folder / f"ea_loop_{level}.txt", "loop")
         figures[f"gain_db_{duty}"], unity, figures[f"pm_deg_{duty}"] = loop.margins(frequency, gain)
         figures[f"ugf_mhz_{duty}"] = unity / 1e6
-    figures["gain_db"] = min(figures[f"gain_db_{duty}"] for duty in (10, 50, 90))
-    figures["pm_deg"] = min(figures[f"pm_deg_{duty}"] for duty in (10, 50, 90))
+    figures["gain_db"] = min(figures[f"gain_db_{duty}"] for duty, _ in EA_POINTS)
+    figures["pm_deg"] = min(figures[f"pm_deg_{duty}"] for duty, _ in EA_POINTS)
     return figures
 
 

@@ -70,48 +70,45 @@ def duty_case(name, bend):
                                      "v(ea_inp)": np.interp(time, control_time, control)})
 
 
-def startup_case(name, pwm_early):
-    """vdd at 0, vref 20 us late, vfs with vdd; a 1 MHz clock from bias_ok at 32 us."""
-    stop, release, period = 50e-6, 32e-6, 1e-6
-    starts = np.arange(release, stop - period, period)
-    clk_time, clk = pulses(starts, [20e-9] * len(starts), stop)
-    pwm_starts, pwm_widths = list(starts), [0.5 * period] * len(starts)
-    if pwm_early:
-        pwm_starts.insert(0, 25e-6)
-        pwm_widths.insert(0, 1e-6)
-    pwm_time, pwm = pulses(pwm_starts, pwm_widths, stop)
-
-    ramps = [0.0, 10e-6, 20e-6, 30e-6, release - EDGE, release]
-    grid = np.unique(np.concatenate([clk_time, pwm_time, ramps, [stop]]))
-    write(HERE / name / "startup_reference_late.txt", {
+def write_startup(path, stop, clk, pwm, breaks, vref, vfs, ready):
+    """A start-up record with a rail ramp over 10 us; vref and vfs are (times, values), bias_ok rises at ready."""
+    clk_time, clk = clk
+    pwm_time, pwm = pwm
+    grid = np.unique(np.concatenate([clk_time, pwm_time, breaks, [stop]]))
+    write(path, {
         "time": grid,
         "v(clk)": on_grid(grid, clk_time, clk),
         "v(pwm)": on_grid(grid, pwm_time, pwm),
         "v(vdd)": np.interp(grid, [0, 10e-6], [0, VDD]),
-        "v(vref)": np.interp(grid, [0, 20e-6, 30e-6], [0, 0, 0.6]),
-        "v(vfs)": np.interp(grid, [0, 10e-6], [0, 0.4]),
-        "v(xmacro.bias_ok)": np.interp(grid, [0, release - EDGE, release], [0, 0, VDD]),
+        "v(vref)": np.interp(grid, *vref),
+        "v(vfs)": np.interp(grid, *vfs),
+        "v(xmacro.bias_ok)": np.interp(grid, [0, ready - EDGE, ready], [0, 0, VDD]),
     })
+
+
+def startup_case(name, pwm_early):
+    """vdd at 0, vref 20 us late, vfs with vdd; a 1 MHz clock from bias_ok at 32 us."""
+    stop, release, period = 50e-6, 32e-6, 1e-6
+    starts = np.arange(release, stop - period, period)
+    pwm_starts, pwm_widths = list(starts), [0.5 * period] * len(starts)
+    if pwm_early:
+        pwm_starts.insert(0, 25e-6)
+        pwm_widths.insert(0, 1e-6)
+    write_startup(HERE / name / "startup_reference_late.txt", stop,
+                  pulses(starts, [20e-9] * len(starts), stop), pulses(pwm_starts, pwm_widths, stop),
+                  [0.0, 10e-6, 20e-6, 30e-6, release - EDGE, release],
+                  ([0, 20e-6, 30e-6], [0, 0, 0.6]), ([0, 10e-6], [0, 0.4]), release)
 
 
 def setting_late_case(name):
     """vfs 20 us late; bias_ok rises with IREF alone at 12 us, so pwm sits high until vfs starts."""
     stop, release, period = 50e-6, 22e-6, 1e-6
     starts = np.arange(release, stop - period, period)
-    clk_time, clk = pulses(starts, [20e-9] * len(starts), stop)
-    pwm_time, pwm = pulses([12e-6] + list(starts[1:]), [release - 12e-6] + [0.5 * period] * (len(starts) - 1), stop)
-
-    ramps = [0.0, 10e-6, 12e-6 - EDGE, 12e-6, 20e-6, 30e-6]
-    grid = np.unique(np.concatenate([clk_time, pwm_time, ramps, [stop]]))
-    write(HERE / name / "startup_setting_late.txt", {
-        "time": grid,
-        "v(clk)": on_grid(grid, clk_time, clk),
-        "v(pwm)": on_grid(grid, pwm_time, pwm),
-        "v(vdd)": np.interp(grid, [0, 10e-6], [0, VDD]),
-        "v(vref)": np.interp(grid, [0, 10e-6], [0, 0.6]),
-        "v(vfs)": np.interp(grid, [0, 20e-6, 30e-6], [0, 0, 0.4]),
-        "v(xmacro.bias_ok)": np.interp(grid, [0, 12e-6 - EDGE, 12e-6], [0, 0, VDD]),
-    })
+    write_startup(HERE / name / "startup_setting_late.txt", stop,
+                  pulses(starts, [20e-9] * len(starts), stop),
+                  pulses([12e-6] + list(starts[1:]), [release - 12e-6] + [0.5 * period] * (len(starts) - 1), stop),
+                  [0.0, 10e-6, 12e-6 - EDGE, 12e-6, 20e-6, 30e-6],
+                  ([0, 10e-6], [0, 0.6]), ([0, 20e-6, 30e-6], [0, 0, 0.4]), 12e-6)
 
 
 def garbled_cases():
