@@ -9,11 +9,12 @@ vsetting setting_source 0 0.40
 rsetting setting_source vfs 1k
 xreference vdd 0 vref vref iref vtoi
 xfrequency vdd 0 vfs vref ifs vtoi
-xbias vdd 0 iref ifs vref ib2 ib3 bias_ok nb1 nb2 nb3 bias_bank
+xbias vdd 0 iref ifs vref ib2 ib3 bias_ok nb1 nb2 nb3 pedestal bias_bank
 
 * sawtooth stand-in loads on the bias lines
 rib2 ib2 0 5k
 rib3 ib3 0 100k
+ri0 pedestal 0 3.7k
 xnb1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 cwire_nb1 nb1 0 5f
 
@@ -23,10 +24,11 @@ rcontrol control_source ea_inp 1k
 xerror vdd 0 ea_inp ea_inn ea_out nb2 error_amp
 cwire_nb2 nb2 0 5f
 
-* comparator as the load of ea_out, ramp held at the pedestal
+* comparator as the load of ea_out, ramp held at the pedestal, outside the reset
 vramp ramp_source 0 0.25
 rramp ramp_source ramp 1k
-xcomparator vdd 0 ea_out ramp nb3 bias_ok pwm pwm_comp
+vclk clk 0 0
+xcomparator vdd 0 ea_out ramp nb3 bias_ok clk pwm pwm_comp
 xpwm_load vdd 0 pwm next_stage
 cwire_ea_out ea_out 0 15f
 cwire_nb3 nb3 0 5f

@@ -15,11 +15,11 @@ rcontrol control_source ea_inp 1k
 * the macro's blocks, with IB3 taken through an ammeter
 xreference vdd 0 vref vref iref vtoi
 xfrequency vdd 0 vfs vref ifs vtoi
-xbias vdd 0 iref ifs vref ib2 ib3_bank bias_ok nb1 nb2 nb3 bias_bank
+xbias vdd 0 iref ifs vref ib2 ib3_bank bias_ok nb1 nb2 nb3 v0 bias_bank
 vib3 ib3_bank ib3 0
-xsawtooth vdd 0 ib2 ib3 nb1 bias_ok ramp v0 clk sawtooth
+xsawtooth vdd 0 ib2 ib3 nb1 bias_ok ramp v0 clk threshold sawtooth
 xerror vdd 0 ea_inp ea_out ea_out nb2 error_amp
-xcomparator vdd 0 ea_out ramp nb3 bias_ok pwm pwm_comp
+xcomparator vdd 0 ea_out ramp nb3 bias_ok clk pwm pwm_comp
 cwire_ramp ramp 0 20f
 xpwm_load load_vdd 0 pwm next_stage
 xclk_load load_vdd 0 clk next_stage

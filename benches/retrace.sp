@@ -12,8 +12,8 @@ rsetting setting_source vfs 1k
 * bias as in pwm_mod
 xreference vdd 0 vref vref iref vtoi
 xfrequency vdd 0 vfs vref ifs vtoi
-xbias vdd 0 iref ifs vref ib2 ib3 bias_ok nb1 nb2 nb3 bias_bank
-xsawtooth vdd 0 ib2 ib3 nb1 bias_ok ramp v0 clk sawtooth
+xbias vdd 0 iref ifs vref ib2 ib3 bias_ok nb1 nb2 nb3 v0 bias_bank
+xsawtooth vdd 0 ib2 ib3 nb1 bias_ok ramp v0 clk threshold sawtooth
 
 * the error amplifier and comparator bias lines end in their own diodes
 xerror_diode nb2 nb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

@@ -33,7 +33,7 @@ foreach phase 0 90 180 270
   alterparam phase=$phase
   reset
   tran 0.5n 28u 0 1n
-  wrdata ripple_{$phase}.txt v(pwm) v(clk) v(ea_inp) v(ea_out) v(xmacro.v0) v(xmacro.xsawtooth.xschmitt.threshold)
+  wrdata ripple_{$phase}.txt v(pwm) v(clk) v(ea_inp) v(ea_out) v(xmacro.v0) v(xmacro.threshold)
 end
 .endc
 .end

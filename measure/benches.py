@@ -157,7 +157,7 @@ def ripple(folder, vdd):
                 period))
     figures["duty_shift_pct"] = abs(fit.worst(shifts))
 
-    nodes = {"vh_ripple_mv": "v(xmacro.xsawtooth.xschmitt.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
+    nodes = {"vh_ripple_mv": "v(xmacro.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
              "ea_out_ripple_mv": "v(ea_out)"}
     rippled = read_table(folder / "ripple_0.txt", ["v(clk)", *nodes.values()])
     begin = windows[1][0] + SETTLE

@@ -7,14 +7,14 @@ xreference vdd vss vref vref iref vtoi
 xfrequency vdd vss vfs vref ifs vtoi
 
 * bias bank
-xbias vdd vss iref ifs vref ib2 ib3 bias_ok nb1 nb2 nb3 bias_bank
+xbias vdd vss iref ifs vref ib2 ib3 bias_ok nb1 nb2 nb3 v0 bias_bank
 
 * sawtooth core
-xsawtooth vdd vss ib2 ib3 nb1 bias_ok ramp v0 clk sawtooth
+xsawtooth vdd vss ib2 ib3 nb1 bias_ok ramp v0 clk threshold sawtooth
 
 * error amplifier and comparator
 xerror vdd vss ea_inp ea_inn ea_out nb2 error_amp
-xcomparator vdd vss ea_out ramp nb3 bias_ok pwm pwm_comp
+xcomparator vdd vss ea_out ramp nb3 bias_ok clk pwm pwm_comp
 
 * wire load estimates between blocks
 cwire_ramp ramp vss 20f

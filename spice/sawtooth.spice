@@ -1,10 +1,10 @@
 * sawtooth core of the PWM modulator
 
-.subckt sawtooth vdd vss ib2 ib3 nbias bias_ok ramp v0 clk
+.subckt sawtooth vdd vss ib2 ib3 nbias bias_ok ramp v0 clk threshold
 
 * integrator and Schmitt trigger
 xintegrator vdd vss reset resetb ib3 ramp v0 nbias integrator
-xschmitt vdd vss ramp v0 ib2 nbias trip tripb schmitt
+xschmitt vdd vss ramp v0 ib2 nbias trip tripb threshold schmitt
 
 * ramp capacitor, 5 pF in four units
 xramp_1 ramp v0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
@@ -44,22 +44,12 @@ xreset_n reset resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 xclk_p clk resetb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclk_n clk resetb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pedestal: R0 carries IB2 + IB3, decoupled to vss
-xpedestal v0 vss vss sky130_fd_pr__res_high_po w=2.85 l=40.5
+* pedestal: R0 carries IB2, IB3 and the pedestal share of the correction, decoupled to vss
+xpedestal v0 vss vss sky130_fd_pr__res_high_po w=2.85 l=31.2
 xdecouple_1 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xdecouple_2 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xdecouple_3 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xdecouple_4 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
-* wire load estimates
-cwire_ramp ramp vss 12f
-cwire_v0 v0 vss 15f
-cwire_reset reset vss 3f
-cwire_resetb resetb vss 3f
-cwire_request request vss 2f
-cwire_hold hold vss 2f
-cwire_trip trip vss 3f
-cwire_tripb tripb vss 2f
-cwire_clk clk vss 4f
 
 .ends

@@ -52,15 +52,3 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l25 lab=v0}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=ctlb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=steer}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
-C {devices/capa.sym} 600 260 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l29 lab=cascode}
-C {devices/lab_pin.sym} 600 290 0 1 {name=l30 lab=vss}
-C {devices/capa.sym} 1200 260 0 0 {name=C2 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=l31 lab=sink}
-C {devices/lab_pin.sym} 1200 290 0 1 {name=l32 lab=vss}
-C {devices/capa.sym} 1800 260 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l33 lab=steer}
-C {devices/lab_pin.sym} 1800 290 0 1 {name=l34 lab=vss}
-C {devices/capa.sym} 2400 260 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 2400 230 0 1 {name=l35 lab=ib3}
-C {devices/lab_pin.sym} 2400 290 0 1 {name=l36 lab=vss}

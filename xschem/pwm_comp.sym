@@ -29,6 +29,9 @@ T {nbias} 75 4 0 1 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=bias_ok dir=in}
 L 4 -80 10 -100 10 {}
 T {bias_ok} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=clk dir=in}
+L 4 -80 30 -100 30 {}
+T {clk} -75 24 0 0 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=out dir=out}
 L 4 80 30 100 30 {}
 T {out} 75 24 0 1 0.2 0.2 {}

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=ib2}
 C {devices/iopin.sym} -400 -270 0 0 {name=p6 lab=nbias}
 C {devices/opin.sym} -400 -240 0 0 {name=p7 lab=clk}
 C {devices/opin.sym} -400 -210 0 0 {name=p8 lab=clkb}
+C {devices/opin.sym} -400 -180 0 0 {name=p9 lab=threshold}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=20 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
@@ -41,7 +42,7 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l17 lab=mirror}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l18 lab=mirror}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 lab=vss}
-T {3/2: the loads set most of the offset, which must stay well under VL - v0 = 31 mV} 2470 -20 0 0 0.2 0.2 {}
+T {3/2: the loads set most of the offset, which must stay well under VL - v0 = 125 mV} 2470 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M6 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l21 lab=stage}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l22 lab=mirror}
@@ -93,27 +94,27 @@ C {devices/lab_pin.sym} 620 550 0 1 {name=l53 lab=tap}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l54 lab=clkb}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l55 lab=ib2}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l56 lab=vdd}
-T {on during reset, VL = v0 + IB2 R2/16} 670 500 0 0 0.2 0.2 {}
+T {on during reset, VL = v0 + IB2 R2/4} 670 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=R1 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 550 0 1 {name=l57 lab=tap}
+C {devices/lab_pin.sym} 1200 550 0 1 {name=l57 lab=r2_1}
 C {devices/lab_pin.sym} 1200 490 0 1 {name=l58 lab=v0}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l59 lab=vss}
 T {2.85/4.22: 625 ohm unit, 10 kohm in sixteen} 1270 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 520 0 0 {name=R2 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 550 0 1 {name=l60 lab=r2_1}
-C {devices/lab_pin.sym} 1800 490 0 1 {name=l61 lab=tap}
+C {devices/lab_pin.sym} 1800 550 0 1 {name=l60 lab=r2_2}
+C {devices/lab_pin.sym} 1800 490 0 1 {name=l61 lab=r2_1}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2400 520 0 0 {name=R3 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 550 0 1 {name=l63 lab=r2_2}
-C {devices/lab_pin.sym} 2400 490 0 1 {name=l64 lab=r2_1}
+C {devices/lab_pin.sym} 2400 550 0 1 {name=l63 lab=r2_3}
+C {devices/lab_pin.sym} 2400 490 0 1 {name=l64 lab=r2_2}
 C {devices/lab_pin.sym} 2380 520 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3000 520 0 0 {name=R4 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 550 0 1 {name=l66 lab=r2_3}
-C {devices/lab_pin.sym} 3000 490 0 1 {name=l67 lab=r2_2}
+C {devices/lab_pin.sym} 3000 550 0 1 {name=l66 lab=tap}
+C {devices/lab_pin.sym} 3000 490 0 1 {name=l67 lab=r2_3}
 C {devices/lab_pin.sym} 2980 520 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R5 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l69 lab=r2_4}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l70 lab=r2_3}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l70 lab=tap}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l71 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 780 0 0 {name=R6 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 810 0 1 {name=l72 lab=r2_5}
@@ -159,33 +160,3 @@ C {sky130_fd_pr/res_high_po.sym} 3000 1040 0 0 {name=R16 W=2.85 L=4.22 model=res
 C {devices/lab_pin.sym} 3000 1070 0 1 {name=l102 lab=threshold}
 C {devices/lab_pin.sym} 3000 1010 0 1 {name=l103 lab=r2_14}
 C {devices/lab_pin.sym} 2980 1040 0 0 {name=l104 lab=vss}
-C {devices/capa.sym} 0 1300 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l105 lab=tail}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l106 lab=vss}
-C {devices/capa.sym} 600 1300 0 0 {name=C2 m=1 value=2f}
-C {devices/lab_pin.sym} 600 1270 0 1 {name=l107 lab=mirror}
-C {devices/lab_pin.sym} 600 1330 0 1 {name=l108 lab=vss}
-C {devices/capa.sym} 1200 1300 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 1270 0 1 {name=l109 lab=stage}
-C {devices/lab_pin.sym} 1200 1330 0 1 {name=l110 lab=vss}
-C {devices/capa.sym} 1800 1300 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 1800 1270 0 1 {name=l111 lab=decision}
-C {devices/lab_pin.sym} 1800 1330 0 1 {name=l112 lab=vss}
-C {devices/capa.sym} 2400 1300 0 0 {name=C5 m=1 value=2f}
-C {devices/lab_pin.sym} 2400 1270 0 1 {name=l113 lab=clkb}
-C {devices/lab_pin.sym} 2400 1330 0 1 {name=l114 lab=vss}
-C {devices/capa.sym} 3000 1300 0 0 {name=C6 m=1 value=3f}
-C {devices/lab_pin.sym} 3000 1270 0 1 {name=l115 lab=clk}
-C {devices/lab_pin.sym} 3000 1330 0 1 {name=l116 lab=vss}
-C {devices/capa.sym} 0 1560 0 0 {name=C7 m=1 value=4f}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l117 lab=threshold}
-C {devices/lab_pin.sym} 0 1590 0 1 {name=l118 lab=vss}
-C {devices/capa.sym} 600 1560 0 0 {name=C8 m=1 value=2f}
-C {devices/lab_pin.sym} 600 1530 0 1 {name=l119 lab=tap}
-C {devices/lab_pin.sym} 600 1590 0 1 {name=l120 lab=vss}
-C {devices/capa.sym} 1200 1560 0 0 {name=C9 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 1530 0 1 {name=l121 lab=ib2}
-C {devices/lab_pin.sym} 1200 1590 0 1 {name=l122 lab=vss}
-C {devices/capa.sym} 1800 1560 0 0 {name=C10 m=1 value=3f}
-C {devices/lab_pin.sym} 1800 1530 0 1 {name=l123 lab=nbias}
-C {devices/lab_pin.sym} 1800 1590 0 1 {name=l124 lab=vss}
