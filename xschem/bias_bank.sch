@@ -17,12 +17,12 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p9 lab=nb1}
 C {devices/iopin.sym} -400 -150 0 0 {name=p10 lab=nb2}
 C {devices/iopin.sym} -400 -120 0 0 {name=p11 lab=nb3}
 C {devices/opin.sym} -400 -90 0 0 {name=p12 lab=i0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=16 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {8/4: unit of the IREF mirrors, long for matching} 70 -20 0 0 0.2 0.2 {}
+T {16/8: diode of the window current mirror, large for matching} 70 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 W=8 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=ifs}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=ifs}
@@ -43,18 +43,18 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l17 lab=nb3}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l18 lab=iref}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M6 W=9 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M6 W=18 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l21 lab=window}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
-T {9/8 of IREF before the correction is taken off} 3070 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {18/8: 9/8 of IREF before the correction is taken off} 3070 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 W=20 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l25 lab=window}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=window}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
-T {10/2: unit of the IB2 mirror, 10 uA} 70 240 0 0 0.2 0.2 {}
+T {20/4: unit of the IB2 mirror, 10 uA, long for matching} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 260 0 0 {name=M8 W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l29 lab=correction}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l30 lab=vref}
@@ -66,23 +66,23 @@ C {devices/lab_pin.sym} 1200 290 0 1 {name=l33 lab=degeneration}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l35 lab=vss}
 T {16.6 kohm: about 0.1 V across it at tt} 1270 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 260 0 0 {name=M9 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 260 0 0 {name=M9 W=20 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l36 lab=correction}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l37 lab=correction}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l39 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 260 0 0 {name=M10 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 260 0 0 {name=M10 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 290 0 1 {name=l40 lab=window}
 C {devices/lab_pin.sym} 2380 260 0 0 {name=l41 lab=correction}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 2420 260 0 1 {name=l43 lab=vdd}
 T {g of one fifth, IG share set by this width} 2470 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 260 0 0 {name=M38 W=25 L=2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 260 0 0 {name=M38 W=40 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 290 0 1 {name=l44 lab=i0}
 C {devices/lab_pin.sym} 2980 260 0 0 {name=l45 lab=correction}
 C {devices/lab_pin.sym} 3020 230 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 3020 260 0 1 {name=l47 lab=vdd}
-T {2.5 IG: v0 rises by half the window's fall, so mid-window duty stays put over temperature} 3070 240 0 0 0.2 0.2 {}
+T {2.0 IG: v0 rises by half the window's fall, so mid-window duty stays put over temperature} 3070 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=R2 W=0.35 L=103 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l48 lab=window}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l49 lab=window_filtered}
@@ -91,7 +91,7 @@ T {100 kohm with C1: pole at 1.6 MHz} 70 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 520 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 490 0 1 {name=l51 lab=window_filtered}
 C {devices/lab_pin.sym} 600 550 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 520 0 0 {name=M11 W=50 L=2 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 520 0 0 {name=M11 W=100 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l53 lab=ib2_cascode}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l54 lab=window_filtered}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l55 lab=vdd}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 2420 490 0 1 {name=l61 lab=cascode}
 C {devices/lab_pin.sym} 2380 520 0 0 {name=l62 lab=iref}
 C {devices/lab_pin.sym} 2420 550 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 2420 520 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 520 0 0 {name=M14 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 520 0 0 {name=M14 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 550 0 1 {name=l65 lab=cascode}
 C {devices/lab_pin.sym} 2980 520 0 0 {name=l66 lab=cascode}
 C {devices/lab_pin.sym} 3020 490 0 1 {name=l67 lab=vdd}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} -20 1040 0 0 {name=l88 lab=frequency_filtered}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l90 lab=vdd}
 T {three units of eight, IB3 = 0.375 IFS} 70 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1040 0 0 {name=M18 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1040 0 0 {name=M18 W=20 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l91 lab=reference_level}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l92 lab=window}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l93 lab=vdd}

@@ -110,19 +110,19 @@ C {devices/lab_pin.sym} 3020 550 0 1 {name=l68 lab=gate}
 C {devices/lab_pin.sym} 2980 520 0 0 {name=l69 lab=mirror}
 C {devices/lab_pin.sym} 3020 490 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 3020 520 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M18 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M18 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l72 lab=pass_drain}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l73 lab=gate}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l75 lab=vdd}
-T {4/4 pass device, 10 uA at 0.60 V} 70 760 0 0 0.2 0.2 {}
+T {8/8 pass device, 10 uA at 0.60 V, long so its copy matches} 70 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 780 0 0 {name=M19 W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 810 0 1 {name=l76 lab=sense}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l77 lab=pcasc}
 C {devices/lab_pin.sym} 620 750 0 1 {name=l78 lab=pass_drain}
 C {devices/lab_pin.sym} 620 780 0 1 {name=l79 lab=vdd}
 T {cascode keeps the pass device and its copy at equal drain voltages} 670 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=M20 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=M20 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 810 0 1 {name=l80 lab=copy_drain}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l81 lab=gate}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l82 lab=vdd}
