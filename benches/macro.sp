@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1n 14u 0 2n
+tran 1n 17u 0 2n
 wrdata macro.txt v(pwm) v(clk)
 .endc
 .end

@@ -33,7 +33,7 @@ cwire_nb3 nb3 0 5f
 
 .control
 set num_threads=1
-tran 0.5n 12u 0 1n
+tran 0.5n 14u 0 1n
 
 * the bias is up by about 3 us at tt and 5 us at ss_cold, so cycles are taken from 5 us on
 let vhalf = v(vdd)[length(v(vdd))-1]/2

@@ -5,6 +5,7 @@ pwm_mod duty cycle with 50 mVpp at 20 MHz on vdd, cycle by cycle against a clean
 
 * the ripple's phase is stepped because the ramp runs at nearly 1/20 of 20 MHz
 .param amplitude=0.025 phase=0
+.param low=0.30 middle=0.50 high=0.70
 vsupply vdd_clean 0 pwl(0 0 1u {vdd})
 vripple vdd vdd_clean sin(0 {amplitude} 20e6 0 0 {phase})
 vload load_vdd 0 {vdd}
@@ -12,7 +13,7 @@ vreference reference_source 0 pwl(0 0 1u 0.60)
 rreference reference_source vref 1k
 vsetting setting_source 0 pwl(0 0 1u 0.40)
 rsetting setting_source vfs 1k
-vcontrol control_source 0 pwl(0 0 1u 0.30 12u 0.30 12.05u 0.50 20u 0.50 20.05u 0.70)
+vcontrol control_source 0 pwl(0 0 1u {low} 12u {low} 12.05u {middle} 20u {middle} 20.05u {high})
 rcontrol control_source ea_inp 1k
 
 xmacro vdd 0 vref vfs ea_inp ea_out ea_out pwm clk pwm_mod
@@ -24,6 +25,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* control levels at 10, 50 and 90% of the window found at this corner
+alterparam amplitude=0
+reset
+tran 0.5n 10u 0 1n
+meas tran pedestal avg v(xmacro.v0) from=7u to=10u
+meas tran top max v(xmacro.ramp) from=7u to=10u
+let window = top - pedestal
+let level = pedestal + 0.1*window
+alterparam low=$&level
+let level = pedestal + 0.5*window
+alterparam middle=$&level
+let level = pedestal + 0.9*window
+alterparam high=$&level
+
 alterparam amplitude=0
 reset
 tran 0.5n 28u 0 1n

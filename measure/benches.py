@@ -47,7 +47,13 @@ def level_windows(time, control, start, step=0.02):
 def macro(folder, vdd):
     data = read_table(folder / "macro.txt", ["v(pwm)", "v(clk)"])
     time = data["time"]
-    start = BIAS_UP
+
+    # pwm is held low until the bias is up, which takes longest at the slow corners, and the
+    # follower then needs a few cycles to settle, so only the cycles after that are averaged
+    rises = waveform.crossings(time, data["v(pwm)"], vdd / 2, "rise")
+    if len(rises) == 0:
+        raise MeasurementError("pwm never rises")
+    start = max(BIAS_UP, rises[0] + SETTLE)
     _, duties = waveform.duty_cycles(time, data["v(pwm)"], vdd / 2, start)
     if len(duties) < 4:
         raise MeasurementError(f"{len(duties)} whole pwm cycles after {start:.3g} s, 4 needed")
@@ -150,9 +156,12 @@ def ripple(folder, vdd):
     for phase in ("0", "90", "180", "270"):
         rippled = read_table(folder / f"ripple_{phase}.txt", names)
         for begin, end, _ in windows:
+            # clean cycles are taken one period wider, so that an edge moved across the
+            # start of the span still finds its clean neighbour
             span = (begin + SETTLE, end - period / 4)
+            wider = (begin + SETTLE - period, end)
             shifts.append(cycle_shift(
-                waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *span),
+                waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *wider),
                 waveform.duty_cycles(rippled["time"], rippled["v(pwm)"], vdd / 2, *span),
                 period))
     figures["duty_shift_pct"] = abs(fit.worst(shifts))

@@ -45,7 +45,7 @@ xclk_p clk resetb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.1
 xclk_n clk resetb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pedestal: R0 carries IB2, IB3 and the pedestal share of the correction, decoupled to vss
-xpedestal v0 vss vss sky130_fd_pr__res_high_po w=2.85 l=32.1
+xpedestal v0 vss vss sky130_fd_pr__res_high_po w=2.85 l=34.0
 xdecouple_1 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xdecouple_2 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xdecouple_3 v0 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85

@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 2980 0 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
 T {18/8: 9/8 of IREF before the correction is taken off} 3070 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 W=20 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 W=10 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l25 lab=window}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=window}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
-T {20/4: unit of the IB2 mirror, 10 uA, long for matching} 70 240 0 0 0.2 0.2 {}
+T {10/8: unit of the IB2 mirror, 10 uA, long for matching} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 260 0 0 {name=M8 W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l29 lab=correction}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l30 lab=vref}
@@ -91,7 +91,7 @@ T {100 kohm with C1: pole at 1.6 MHz} 70 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 520 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 490 0 1 {name=l51 lab=window_filtered}
 C {devices/lab_pin.sym} 600 550 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 520 0 0 {name=M11 W=100 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 520 0 0 {name=M11 W=50 L=8 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l53 lab=ib2_cascode}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l54 lab=window_filtered}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l55 lab=vdd}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} -20 1040 0 0 {name=l88 lab=frequency_filtered}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l90 lab=vdd}
 T {three units of eight, IB3 = 0.375 IFS} 70 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1040 0 0 {name=M18 W=20 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1040 0 0 {name=M18 W=10 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l91 lab=reference_level}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l92 lab=window}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l93 lab=vdd}
