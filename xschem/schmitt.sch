@@ -4,159 +4,209 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/draw.py from schmitt.devices} -400 -520 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -420 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -390 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=ramp}
-C {devices/iopin.sym} -400 -330 0 0 {name=p4 lab=v0}
-C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=ib2}
-C {devices/iopin.sym} -400 -270 0 0 {name=p6 lab=nbias}
-C {devices/opin.sym} -400 -240 0 0 {name=p7 lab=clk}
-C {devices/opin.sym} -400 -210 0 0 {name=p8 lab=clkb}
-C {devices/opin.sym} -400 -180 0 0 {name=p9 lab=threshold}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=20 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=nbias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {20/2: diode for the 10 uA line} 70 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M2 W=30 L=2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=nbias}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
-T {tail 15 uA, one and a half units of M1} 670 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=mirror}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=threshold}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {16/1: offset of about 1.5 mV sigma, was 8 mV of peak spread at 6/0.5} 1270 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M4 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l13 lab=stage}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=ramp}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M5 W=6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l17 lab=mirror}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l18 lab=mirror}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 lab=vss}
-T {6/4: long loads for a small offset, well under VL - v0 = 125 mV} 2470 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M6 W=6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l21 lab=stage}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l22 lab=mirror}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l25 lab=decision}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=nbias}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
-T {5 uA, half the unit of M1} 70 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 260 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l29 lab=decision}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l30 lab=stage}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 620 260 0 1 {name=l32 lab=vss}
-T {1/0.5: small gate on the stage node, at the loads' current density} 670 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 290 0 1 {name=l33 lab=clkb}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 lab=decision}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1220 260 0 1 {name=l36 lab=vdd}
-T {logic uses pfet_01v8 at L 0.15, full swing only} 1270 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l37 lab=clkb}
-C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=decision}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1820 260 0 1 {name=l40 lab=vss}
-T {trips well below half the supply, so the decision node has less to rise} 1870 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 260 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 290 0 1 {name=l41 lab=clk}
-C {devices/lab_pin.sym} 2380 260 0 0 {name=l42 lab=clkb}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 2420 260 0 1 {name=l44 lab=vdd}
-T {drives OTA2 and the hold driver} 2470 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 260 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l45 lab=clk}
-C {devices/lab_pin.sym} 2980 260 0 0 {name=l46 lab=clkb}
-C {devices/lab_pin.sym} 3020 290 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 3020 260 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M13 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l49 lab=threshold}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=clk}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l51 lab=ib2}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l52 lab=vdd}
-T {on while the ramp charges, VH = v0 + IB2 R2} 70 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=M14 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l53 lab=tap}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l54 lab=clkb}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l55 lab=ib2}
-C {devices/lab_pin.sym} 620 520 0 1 {name=l56 lab=vdd}
-T {on during reset, VL = v0 + IB2 R2/4} 670 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=R1 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 550 0 1 {name=l57 lab=r2_1}
-C {devices/lab_pin.sym} 1200 490 0 1 {name=l58 lab=v0}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l59 lab=vss}
-T {2.85/4.22: 625 ohm unit, 10 kohm in sixteen} 1270 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 520 0 0 {name=R2 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 550 0 1 {name=l60 lab=r2_2}
-C {devices/lab_pin.sym} 1800 490 0 1 {name=l61 lab=r2_1}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 520 0 0 {name=R3 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 550 0 1 {name=l63 lab=r2_3}
-C {devices/lab_pin.sym} 2400 490 0 1 {name=l64 lab=r2_2}
-C {devices/lab_pin.sym} 2380 520 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3000 520 0 0 {name=R4 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 550 0 1 {name=l66 lab=tap}
-C {devices/lab_pin.sym} 3000 490 0 1 {name=l67 lab=r2_3}
-C {devices/lab_pin.sym} 2980 520 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R5 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l69 lab=r2_4}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l70 lab=tap}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 780 0 0 {name=R6 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l72 lab=r2_5}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l73 lab=r2_4}
-C {devices/lab_pin.sym} 580 780 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R7 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 810 0 1 {name=l75 lab=r2_6}
-C {devices/lab_pin.sym} 1200 750 0 1 {name=l76 lab=r2_5}
-C {devices/lab_pin.sym} 1180 780 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 780 0 0 {name=R8 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 810 0 1 {name=l78 lab=r2_7}
-C {devices/lab_pin.sym} 1800 750 0 1 {name=l79 lab=r2_6}
-C {devices/lab_pin.sym} 1780 780 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 780 0 0 {name=R9 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 810 0 1 {name=l81 lab=r2_8}
-C {devices/lab_pin.sym} 2400 750 0 1 {name=l82 lab=r2_7}
-C {devices/lab_pin.sym} 2380 780 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3000 780 0 0 {name=R10 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 810 0 1 {name=l84 lab=r2_9}
-C {devices/lab_pin.sym} 3000 750 0 1 {name=l85 lab=r2_8}
-C {devices/lab_pin.sym} 2980 780 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R11 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l87 lab=r2_10}
-C {devices/lab_pin.sym} 0 1010 0 1 {name=l88 lab=r2_9}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=R12 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1070 0 1 {name=l90 lab=r2_11}
-C {devices/lab_pin.sym} 600 1010 0 1 {name=l91 lab=r2_10}
-C {devices/lab_pin.sym} 580 1040 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R13 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1070 0 1 {name=l93 lab=r2_12}
-C {devices/lab_pin.sym} 1200 1010 0 1 {name=l94 lab=r2_11}
-C {devices/lab_pin.sym} 1180 1040 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R14 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l96 lab=r2_13}
-C {devices/lab_pin.sym} 1800 1010 0 1 {name=l97 lab=r2_12}
-C {devices/lab_pin.sym} 1780 1040 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 1040 0 0 {name=R15 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1070 0 1 {name=l99 lab=r2_14}
-C {devices/lab_pin.sym} 2400 1010 0 1 {name=l100 lab=r2_13}
-C {devices/lab_pin.sym} 2380 1040 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3000 1040 0 0 {name=R16 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 1070 0 1 {name=l102 lab=threshold}
-C {devices/lab_pin.sym} 3000 1010 0 1 {name=l103 lab=r2_14}
-C {devices/lab_pin.sym} 2980 1040 0 0 {name=l104 lab=vss}
+T {OTA2 steering IB2 into the top of R2 or into its tap} -1000 -520 0 0 0.3 0.3 {}
+T {R2 as sixteen equal units, tapped four units above v0} -1060 230 0 0 0.3 0.3 {}
+T {bias} 160 -520 0 0 0.3 0.3 {}
+T {OTA1 input pair and mirror} 400 -520 0 0 0.3 0.3 {}
+T {OTA1 second stage} 1080 -520 0 0 0.3 0.3 {}
+T {output inverters} 1540 -520 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -1300 -440 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1300 340 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 870 -170 0 1 {name=p3 lab=ramp}
+C {devices/iopin.sym} -1300 160 0 1 {name=p4 lab=v0}
+C {devices/iopin.sym} -1300 -330 0 1 {name=p5 lab=ib2}
+C {devices/iopin.sym} 0 -260 0 1 {name=p6 lab=nbias}
+C {devices/opin.sym} 2450 -60 0 0 {name=p7 lab=clk}
+C {devices/opin.sym} 1980 80 0 0 {name=p8 lab=clkb}
+C {devices/opin.sym} 40 220 0 0 {name=p9 lab=threshold}
+N -1300 -440 230 -440 {}
+N 230 -440 570 -440 {}
+N 570 -440 1210 -440 {}
+N 1210 -440 1570 -440 {}
+N 1570 -440 2120 -440 {}
+N -1300 340 410 340 {}
+N 410 340 730 340 {}
+N 730 340 1210 340 {}
+N 1210 340 1570 340 {}
+N 1570 340 2120 340 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -330 0 1 {name=M1 W=20 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/2: diode for the 10 uA line} -90 -350 0 0 0.2 0.2 {}
+N 230 -360 230 -440 {}
+N 230 -330 230 -360 {}
+N 230 -300 230 -260 {}
+N 230 -260 330 -260 {}
+N 330 -260 330 -330 {}
+N 270 -330 330 -330 {}
+N 330 -330 530 -330 {}
+N 0 -260 230 -260 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -330 0 0 {name=M2 W=30 L=2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 15 uA, one and a half units of M1} 680 -340 0 0 0.2 0.2 {}
+N 570 -360 570 -440 {}
+N 570 -330 570 -360 {}
+N 570 -300 570 -230 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 390 -170 0 0 {name=M3 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16/1: offset of about 1.5 mV sigma,
+was 8 mV of peak spread at 6/0.5} 110 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -170 0 1 {name=M4 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 410 -200 410 -230 {}
+N 410 -230 570 -230 {}
+N 570 -230 730 -230 {}
+N 730 -230 730 -200 {}
+C {devices/lab_wire.sym} 730 -230 0 0 {name=l1 lab=tail}
+N 410 -170 570 -170 {}
+N 730 -170 570 -170 {}
+C {devices/lab_pin.sym} 570 -170 0 0 {name=l2 lab=vdd}
+N 770 -170 870 -170 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 430 270 0 1 {name=M5 W=6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {6/4: long loads for a small offset,
+well under VL - v0 = 125 mV} 110 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 710 270 0 0 {name=M6 W=6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 410 -140 410 200 {}
+N 410 200 410 240 {}
+N 410 200 570 200 {}
+N 570 200 570 270 {}
+N 450 270 570 270 {}
+N 570 270 690 270 {}
+C {devices/lab_wire.sym} 570 200 0 0 {name=l3 lab=mirror}
+N 410 270 410 300 {}
+N 410 300 410 340 {}
+N 730 270 730 300 {}
+N 730 300 730 340 {}
+N 730 -140 730 160 {}
+N 730 160 730 240 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1190 -330 0 0 {name=M7 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5 uA, half the unit of M1} 1330 -340 0 0 0.2 0.2 {}
+N 1210 -360 1210 -440 {}
+N 1210 -330 1210 -360 {}
+N 1170 -330 1110 -330 {}
+C {devices/lab_pin.sym} 1110 -330 0 0 {name=l4 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1190 270 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1/0.5: small gate on the stage node,
+at the loads' current density} 1330 260 0 0 0.2 0.2 {}
+N 1210 270 1210 300 {}
+N 1210 300 1210 340 {}
+N 1210 -300 1210 -60 {}
+N 1210 -60 1210 240 {}
+N 730 160 1110 160 {}
+N 1110 160 1110 270 {}
+N 1110 270 1170 270 {}
+C {devices/lab_wire.sym} 1110 160 0 0 {name=l5 lab=stage}
+N 1210 -60 1490 -60 {}
+C {devices/lab_wire.sym} 1490 -60 0 0 {name=l6 lab=decision}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -130 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {logic uses pfet_01v8 at L 0.15,
+full swing only} 1690 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 10 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {trips well below half the supply, so the
+decision node has less to rise} 1690 0 0 0 0.2 0.2 {}
+N 1530 -130 1490 -130 {}
+N 1490 -130 1490 -60 {}
+N 1490 -60 1490 10 {}
+N 1490 10 1530 10 {}
+N 1570 -100 1570 -60 {}
+N 1570 -60 1570 -20 {}
+N 1570 -130 1570 -160 {}
+N 1570 -160 1570 -440 {}
+N 1570 10 1570 40 {}
+N 1570 40 1570 340 {}
+N 1570 -60 1950 -60 {}
+N 1950 -60 2040 -60 {}
+N 1950 -60 1950 80 {}
+N 1950 80 1980 80 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -130 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives OTA2 and the hold driver} 2240 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 10 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2080 -130 2040 -130 {}
+N 2040 -130 2040 -60 {}
+N 2040 -60 2040 10 {}
+N 2040 10 2080 10 {}
+N 2120 -100 2120 -60 {}
+N 2120 -60 2120 -20 {}
+N 2120 -130 2120 -160 {}
+N 2120 -160 2120 -440 {}
+N 2120 10 2120 40 {}
+N 2120 40 2120 340 {}
+N 2120 -60 2450 -60 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -270 0 1 {name=M13 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {on while the ramp charges,
+VH = v0 + IB2 R2} -270 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -930 -270 0 0 {name=M14 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {on during reset,
+VL = v0 + IB2 R2/4} -1150 -240 0 0 0.2 0.2 {}
+N -1300 -330 -910 -330 {}
+N -910 -330 -300 -330 {}
+N -910 -300 -910 -330 {}
+N -300 -300 -300 -330 {}
+N -910 -270 -600 -270 {}
+N -300 -270 -600 -270 {}
+C {devices/lab_pin.sym} -600 -270 0 0 {name=l7 lab=vdd}
+N -950 -270 -1000 -270 {}
+C {devices/lab_pin.sym} -1000 -270 0 0 {name=l8 lab=clkb}
+N -260 -270 -220 -270 {}
+C {devices/lab_pin.sym} -220 -270 0 1 {name=l9 lab=clk}
+N -910 -240 -910 -170 {}
+C {devices/lab_wire.sym} -910 -170 0 0 {name=l10 lab=tap}
+N -1000 -140 -1000 -170 {}
+N -1000 -170 -910 -170 {}
+N -910 -170 -820 -170 {}
+N -820 -170 -820 -140 {}
+N -640 -140 -640 -170 {}
+N -640 -170 -460 -170 {}
+N -460 -170 -460 -140 {}
+N 310 -170 370 -170 {}
+C {sky130_fd_pr/res_high_po.sym} -1000 -110 2 1 {name=R4 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 -30 2 1 {name=R3 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 50 2 1 {name=R2 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 130 2 1 {name=R1 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+T {2.85/4.22: 625 ohm unit, 10 kohm in sixteen} -1000 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -820 -110 0 0 {name=R5 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -820 -30 0 0 {name=R6 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -820 50 0 0 {name=R7 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -820 130 0 0 {name=R8 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 -110 2 1 {name=R12 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 -30 2 1 {name=R11 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 50 2 1 {name=R10 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 130 2 1 {name=R9 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 -110 0 0 {name=R13 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 -30 0 0 {name=R14 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 50 0 0 {name=R15 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 130 0 0 {name=R16 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+N -1000 -80 -1000 -60 {}
+N -1000 0 -1000 20 {}
+N -1000 80 -1000 100 {}
+N -820 -80 -820 -60 {}
+N -820 0 -820 20 {}
+N -820 80 -820 100 {}
+N -640 -80 -640 -60 {}
+N -640 0 -640 20 {}
+N -640 80 -640 100 {}
+N -460 -80 -460 -60 {}
+N -460 0 -460 20 {}
+N -460 80 -460 100 {}
+N -1020 -110 -1020 -30 {}
+N -1020 -30 -1020 50 {}
+N -1020 50 -1020 130 {}
+N -840 -110 -840 -30 {}
+N -840 -30 -840 50 {}
+N -840 50 -840 130 {}
+N -660 -110 -660 -30 {}
+N -660 -30 -660 50 {}
+N -660 50 -660 130 {}
+N -480 -110 -480 -30 {}
+N -480 -30 -480 50 {}
+N -480 50 -480 130 {}
+C {devices/lab_pin.sym} -1020 -110 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -840 -110 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} -660 -110 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} -480 -110 0 0 {name=l14 lab=vss}
+N -1300 160 -1000 160 {}
+N -820 160 -820 190 {}
+N -820 190 -640 190 {}
+N -640 190 -640 160 {}
+N -460 160 -300 160 {}
+N -300 -240 -300 160 {}
+N -300 160 0 160 {}
+N 0 160 310 160 {}
+N 310 160 310 -170 {}
+N 0 160 0 220 {}
+N 0 220 40 220 {}
