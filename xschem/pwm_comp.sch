@@ -4,130 +4,187 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/draw.py from pwm_comp.devices} -400 -520 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -420 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -390 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -400 -330 0 0 {name=p4 lab=inn}
-C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=nbias}
-C {devices/ipin.sym} -400 -270 0 0 {name=p6 lab=bias_ok}
-C {devices/ipin.sym} -400 -240 0 0 {name=p7 lab=clk}
-C {devices/opin.sym} -400 -210 0 0 {name=p8 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=20 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=nbias}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {20/2: diode for the 10 uA line} 70 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M2 W=80 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=nbias}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
-T {tail 40 uA, four units of M1, for speed and a small offset} 670 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 W=32 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 lab=mirror}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 lab=inn}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
-T {32/2: 64 um2 of gate each for a small offset, stays saturated at ff_hot} 1270 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M4 W=32 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l13 lab=stage}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l14 lab=inp}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M5 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l17 lab=mirror}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l18 lab=mirror}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M6 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l21 lab=stage}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l22 lab=mirror}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7 W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l25 lab=decision}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=nbias}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
-T {20 uA, the loads' current} 70 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 260 0 0 {name=M8 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l29 lab=decision}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l30 lab=stage}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 620 260 0 1 {name=l32 lab=vss}
-T {matches the loads at their current, no systematic offset} 670 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 290 0 1 {name=l33 lab=run}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 lab=clk}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1220 260 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l37 lab=run}
-C {devices/lab_pin.sym} 1780 260 0 0 {name=l38 lab=clk}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1820 260 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 260 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 290 0 1 {name=l41 lab=out_b}
-C {devices/lab_pin.sym} 2380 260 0 0 {name=l42 lab=decision}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 2420 260 0 1 {name=l44 lab=vdd}
-T {logic uses pfet_01v8 at L 0.15, full swing only} 2470 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 260 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 290 0 1 {name=l45 lab=out_b}
-C {devices/lab_pin.sym} 2980 260 0 0 {name=l46 lab=bias_ok}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 3020 260 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l49 lab=out_b}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=run}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=M11 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l53 lab=out_b}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l54 lab=decision}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l55 lab=series}
-C {devices/lab_pin.sym} 620 520 0 1 {name=l56 lab=vss}
-T {three in series, widened by half} 670 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M12 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 490 0 1 {name=l57 lab=series}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l58 lab=bias_ok}
-C {devices/lab_pin.sym} 1220 550 0 1 {name=l59 lab=series_run}
-C {devices/lab_pin.sym} 1220 520 0 1 {name=l60 lab=vss}
-T {bias_ok low holds out low, whatever the decision is} 1270 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=M18 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 490 0 1 {name=l61 lab=series_run}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l62 lab=run}
-C {devices/lab_pin.sym} 1820 550 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1820 520 0 1 {name=l64 lab=vss}
-T {so a stalled oscillator can never hold pwm high} 1870 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 520 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 550 0 1 {name=l65 lab=out}
-C {devices/lab_pin.sym} 2380 520 0 0 {name=l66 lab=out_b}
-C {devices/lab_pin.sym} 2420 490 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 2420 520 0 1 {name=l68 lab=vdd}
-T {drives the next inverter and 20 fF} 2470 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 520 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 490 0 1 {name=l69 lab=out}
-C {devices/lab_pin.sym} 2980 520 0 0 {name=l70 lab=out_b}
-C {devices/lab_pin.sym} 3020 550 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 3020 520 0 1 {name=l72 lab=vss}
-C {devices/capa.sym} 0 780 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l73 lab=tail}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l74 lab=vss}
-C {devices/capa.sym} 600 780 0 0 {name=C2 m=1 value=2f}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l75 lab=mirror}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l76 lab=vss}
-C {devices/capa.sym} 1200 780 0 0 {name=C3 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 750 0 1 {name=l77 lab=stage}
-C {devices/lab_pin.sym} 1200 810 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} 1800 780 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 1800 750 0 1 {name=l79 lab=decision}
-C {devices/lab_pin.sym} 1800 810 0 1 {name=l80 lab=vss}
-C {devices/capa.sym} 2400 780 0 0 {name=C5 m=1 value=2f}
-C {devices/lab_pin.sym} 2400 750 0 1 {name=l81 lab=out_b}
-C {devices/lab_pin.sym} 2400 810 0 1 {name=l82 lab=vss}
-C {devices/capa.sym} 3000 780 0 0 {name=C6 m=1 value=2f}
-C {devices/lab_pin.sym} 3000 750 0 1 {name=l83 lab=nbias}
-C {devices/lab_pin.sym} 3000 810 0 1 {name=l84 lab=vss}
+T {bias} -40 -470 0 0 0.3 0.3 {}
+T {input pair and mirror} 180 -470 0 0 0.3 0.3 {}
+T {gain stage} 800 -470 0 0 0.3 0.3 {}
+T {output gate, held low while bias_ok is low or the reset switch is on} 1230 -470 0 0 0.3 0.3 {}
+T {reset inverter, run is low while the reset switch is on} 1130 380 0 0 0.3 0.3 {}
+T {wire load estimates} 2500 -120 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -500 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -500 340 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 620 -170 0 1 {name=p3 lab=inp}
+C {devices/ipin.sym} -500 -170 0 0 {name=p4 lab=inn}
+C {devices/iopin.sym} -500 -260 0 1 {name=p5 lab=nbias}
+C {devices/ipin.sym} 1480 -330 0 0 {name=p6 lab=bias_ok}
+C {devices/ipin.sym} 1140 190 0 0 {name=p7 lab=clk}
+C {devices/opin.sym} 2350 -120 0 0 {name=p8 lab=out}
+N -500 -400 -20 -400 {}
+N -20 -400 320 -400 {}
+N 320 -400 860 -400 {}
+N 860 -400 1270 -400 {}
+N 1270 -400 1550 -400 {}
+N 1550 -400 1830 -400 {}
+N 1830 -400 2070 -400 {}
+N -500 340 160 340 {}
+N 160 340 480 340 {}
+N 480 340 860 340 {}
+N 860 340 1270 340 {}
+N 1270 340 1550 340 {}
+N 1550 340 1670 340 {}
+N 1670 340 2070 340 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -330 0 1 {name=M1 W=20 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20/2: diode for the 10 uA line} -320 -350 0 0 0.2 0.2 {}
+N -20 -360 -20 -400 {}
+N -20 -330 -20 -360 {}
+N -20 -300 -20 -260 {}
+N -20 -260 80 -260 {}
+N 80 -260 80 -330 {}
+N 20 -330 80 -330 {}
+N 80 -330 280 -330 {}
+N -500 -260 -20 -260 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 0 {name=M2 W=80 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 40 uA, four units of M1,
+for speed and a small offset} 430 -350 0 0 0.2 0.2 {}
+N 320 -360 320 -400 {}
+N 320 -330 320 -360 {}
+N 320 -300 320 -230 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -170 0 0 {name=M3 W=32 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {32/2: 64 um2 of gate each for a small offset,
+stays saturated at ff_hot} -180 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -170 0 1 {name=M4 W=32 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 160 -200 160 -230 {}
+N 160 -230 320 -230 {}
+N 320 -230 480 -230 {}
+N 480 -230 480 -200 {}
+C {devices/lab_wire.sym} 480 -230 0 0 {name=l1 lab=tail}
+N 160 -170 320 -170 {}
+N 480 -170 320 -170 {}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l2 lab=vdd}
+N 120 -170 -500 -170 {}
+N 520 -170 620 -170 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 270 0 1 {name=M5 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 270 0 0 {name=M6 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 160 -140 160 200 {}
+N 160 200 160 240 {}
+N 160 200 320 200 {}
+N 320 200 320 270 {}
+N 200 270 320 270 {}
+N 320 270 440 270 {}
+C {devices/lab_wire.sym} 320 200 0 0 {name=l3 lab=mirror}
+N 160 270 160 300 {}
+N 160 300 160 340 {}
+N 480 270 480 300 {}
+N 480 300 480 340 {}
+N 480 -140 480 160 {}
+N 480 160 480 240 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -330 0 0 {name=M7 W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 uA, the loads' current} 970 -340 0 0 0.2 0.2 {}
+N 860 -360 860 -400 {}
+N 860 -330 860 -360 {}
+N 820 -330 760 -330 {}
+C {devices/lab_pin.sym} 760 -330 0 0 {name=l4 lab=nbias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 270 0 0 {name=M8 W=10 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {matches the loads at their current,
+no systematic offset} 970 255 0 0 0.2 0.2 {}
+N 860 270 860 300 {}
+N 860 300 860 340 {}
+N 480 160 760 160 {}
+N 760 160 760 270 {}
+N 760 270 820 270 {}
+C {devices/lab_wire.sym} 760 160 0 0 {name=l5 lab=stage}
+N 860 -300 860 -20 {}
+N 860 -20 860 240 {}
+N 860 -20 1190 -20 {}
+N 1190 -20 1510 -20 {}
+C {devices/lab_wire.sym} 1190 -20 0 0 {name=l6 lab=decision}
+N 1190 -20 1190 -330 {}
+N 1190 -330 1230 -330 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 130 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 250 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1140 190 1210 190 {}
+N 1230 130 1210 130 {}
+N 1210 130 1210 190 {}
+N 1210 190 1210 250 {}
+N 1210 250 1230 250 {}
+N 1270 130 1270 100 {}
+N 1270 100 1270 70 {}
+C {devices/lab_pin.sym} 1270 70 0 0 {name=l7 lab=vdd}
+N 1270 250 1270 280 {}
+N 1270 280 1270 340 {}
+N 1270 160 1270 180 {}
+N 1270 180 1270 220 {}
+N 1270 180 1510 180 {}
+C {devices/lab_wire.sym} 1510 180 0 0 {name=l8 lab=run}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -330 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {logic uses pfet_01v8 at L 0.15,
+full swing only} 1280 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1530 -330 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1810 -330 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1270 -360 1270 -400 {}
+N 1270 -330 1270 -360 {}
+N 1550 -360 1550 -400 {}
+N 1550 -330 1550 -360 {}
+N 1830 -360 1830 -400 {}
+N 1830 -330 1830 -360 {}
+N 1510 -330 1480 -330 {}
+C {devices/lab_pin.sym} 1480 80 0 0 {name=l9 lab=bias_ok}
+N 1790 -330 1760 -330 {}
+C {devices/lab_pin.sym} 1760 -330 0 0 {name=l10 lab=run}
+N 1270 -300 1270 -260 {}
+N 1270 -260 1550 -260 {}
+N 1550 -300 1550 -260 {}
+N 1550 -260 1830 -260 {}
+N 1830 -300 1830 -260 {}
+N 1550 -260 1550 -120 {}
+N 1550 -120 1550 -50 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1530 -20 0 0 {name=M11 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {three in series, widened by half} 1690 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1530 80 0 0 {name=M12 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bias_ok low holds out low,
+whatever the decision is} 1690 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1530 180 0 0 {name=M18 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {so a stalled oscillator can
+never hold pwm high} 1690 170 0 0 0.2 0.2 {}
+N 1550 10 1550 50 {}
+N 1550 110 1550 150 {}
+N 1550 180 1550 210 {}
+N 1550 210 1550 340 {}
+N 1550 -20 1670 -20 {}
+N 1550 80 1670 80 {}
+N 1670 -20 1670 80 {}
+N 1670 80 1670 340 {}
+N 1480 80 1510 80 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -190 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives the next inverter and 20 fF} 2190 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 -50 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1550 -120 1990 -120 {}
+C {devices/lab_wire.sym} 1990 -120 0 0 {name=l11 lab=out_b}
+N 2030 -190 1990 -190 {}
+N 1990 -190 1990 -120 {}
+N 1990 -120 1990 -50 {}
+N 1990 -50 2030 -50 {}
+N 2070 -160 2070 -120 {}
+N 2070 -120 2070 -80 {}
+N 2070 -120 2350 -120 {}
+N 2070 -190 2070 -220 {}
+N 2070 -220 2070 -400 {}
+N 2070 -50 2070 -20 {}
+N 2070 -20 2070 340 {}
+C {devices/capa.sym} 2520 -40 0 0 {name=C1 m=1 value=3f}
+C {devices/lab_pin.sym} 2520 -70 0 0 {name=l12 lab=tail}
+C {devices/lab_pin.sym} 2520 -10 0 0 {name=l13 lab=vss}
+C {devices/capa.sym} 2670 -40 0 0 {name=C2 m=1 value=2f}
+C {devices/lab_pin.sym} 2670 -70 0 0 {name=l14 lab=mirror}
+C {devices/lab_pin.sym} 2670 -10 0 0 {name=l15 lab=vss}
+C {devices/capa.sym} 2820 -40 0 0 {name=C3 m=1 value=2f}
+C {devices/lab_pin.sym} 2820 -70 0 0 {name=l16 lab=stage}
+C {devices/lab_pin.sym} 2820 -10 0 0 {name=l17 lab=vss}
+C {devices/capa.sym} 2970 -40 0 0 {name=C4 m=1 value=2f}
+C {devices/lab_pin.sym} 2970 -70 0 0 {name=l18 lab=decision}
+C {devices/lab_pin.sym} 2970 -10 0 0 {name=l19 lab=vss}
+C {devices/capa.sym} 3120 -40 0 0 {name=C5 m=1 value=2f}
+C {devices/lab_pin.sym} 3120 -70 0 0 {name=l20 lab=out_b}
+C {devices/lab_pin.sym} 3120 -10 0 0 {name=l21 lab=vss}
+C {devices/capa.sym} 3270 -40 0 0 {name=C6 m=1 value=2f}
+C {devices/lab_pin.sym} 3270 -70 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} 3270 -10 0 0 {name=l23 lab=vss}
