@@ -71,28 +71,12 @@ C {devices/lab_wire.sym} 320 200 0 0 {name=l3 lab=mirror}
 N 480 -140 480 -60 {}
 N 480 -60 480 160 {}
 N 480 160 480 240 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
-T {1/20, about 7.5 kohm:
-zero below the output pole} 500 80 0 0 0.2 0.2 {}
-N 480 -60 600 -60 {}
-N 600 -60 600 -30 {}
-N 580 0 540 0 {}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {16 x 16, about 0.5 pF:
-unity gain near 24 MHz} 700 80 0 0 0.2 0.2 {}
-N 600 30 600 60 {}
-N 600 60 800 60 {}
-N 800 60 800 30 {}
-C {devices/lab_wire.sym} 800 60 0 0 {name=l5 lab=zero}
-N 800 -30 800 -60 {}
-N 800 -60 960 -60 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -330 0 0 {name=M7 W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {20 uA, twice the unit of M1} 1070 -340 0 0 0.2 0.2 {}
 N 960 -360 960 -400 {}
 N 960 -330 960 -360 {}
 N 920 -330 860 -330 {}
-C {devices/lab_pin.sym} 860 -330 0 0 {name=l6 lab=nbias}
+C {devices/lab_pin.sym} 860 -330 0 0 {name=l4 lab=nbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 270 0 0 {name=M8 W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {four loads at four times the current,
 no systematic offset} 1070 260 0 0 0.2 0.2 {}
@@ -104,7 +88,23 @@ N 960 -60 1080 -60 {}
 N 480 160 860 160 {}
 N 860 160 860 270 {}
 N 860 270 920 270 {}
-C {devices/lab_wire.sym} 860 160 0 0 {name=l7 lab=stage}
+C {devices/lab_wire.sym} 860 160 0 0 {name=l5 lab=stage}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+T {1/20, about 7.5 kohm:
+zero below the output pole} 500 80 0 0 0.2 0.2 {}
+N 480 -60 600 -60 {}
+N 600 -60 600 -30 {}
+N 580 0 540 0 {}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {16 x 16, about 0.5 pF:
+unity gain near 24 MHz} 700 80 0 0 0.2 0.2 {}
+N 600 30 600 60 {}
+N 600 60 800 60 {}
+N 800 60 800 30 {}
+C {devices/lab_wire.sym} 800 60 0 0 {name=l7 lab=zero}
+N 800 -30 800 -60 {}
+N 800 -60 960 -60 {}
 C {devices/capa.sym} 1320 -40 0 0 {name=C2 m=1 value=3f}
 C {devices/lab_pin.sym} 1320 -70 0 0 {name=l8 lab=tail}
 C {devices/lab_pin.sym} 1320 -10 0 0 {name=l9 lab=vss}

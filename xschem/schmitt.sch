@@ -154,19 +154,19 @@ N -640 -140 -640 -170 {}
 N -640 -170 -460 -170 {}
 N -460 -170 -460 -140 {}
 N 310 -170 370 -170 {}
-C {sky130_fd_pr/res_high_po.sym} -1000 -110 2 1 {name=R4 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -1000 -30 2 1 {name=R3 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -1000 50 2 1 {name=R2 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -1000 130 2 1 {name=R1 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 T {2.85/4.22: 625 ohm unit, 10 kohm in sixteen} -1000 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1000 50 2 1 {name=R2 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 -30 2 1 {name=R3 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1000 -110 2 1 {name=R4 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -820 -110 0 0 {name=R5 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -820 -30 0 0 {name=R6 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -820 50 0 0 {name=R7 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -820 130 0 0 {name=R8 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -640 -110 2 1 {name=R12 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -640 -30 2 1 {name=R11 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -640 50 2 1 {name=R10 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -640 130 2 1 {name=R9 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 50 2 1 {name=R10 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 -30 2 1 {name=R11 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -640 -110 2 1 {name=R12 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -460 -110 0 0 {name=R13 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -460 -30 0 0 {name=R14 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -460 50 0 0 {name=R15 W=2.85 L=4.22 model=res_high_po spiceprefix=X mult=1}
