@@ -23,9 +23,10 @@ T {diode of the
 0.55 uA bias} 135 -385 0 0 0.2 0.2 {}
 N 120 -450 120 -500 {lab=vdd}
 N 120 -420 120 -450 {lab=vdd}
-N 120 -390 120 -340 {lab=pbias}
-N 80 -420 80 -340 {lab=pbias}
-N 80 -340 120 -340 {lab=pbias}
+N 120 -390 120 -360 {lab=pbias}
+N 80 -420 80 -360 {lab=pbias}
+N 80 -360 120 -360 {lab=pbias}
+N 120 -360 120 -340 {lab=pbias}
 N 120 -340 210 -340 {lab=pbias}
 N 210 -340 300 -340 {lab=pbias}
 N 300 -340 300 -420 {lab=pbias}
@@ -67,14 +68,15 @@ C {devices/lab_pin.sym} 560 -420 0 0 {name=l5 lab=pbias}
 N 600 -450 600 -500 {lab=vdd}
 N 600 -420 600 -450 {lab=vdd}
 N 600 -390 600 0 {lab=nbias}
-N 600 0 600 120 {lab=nbias}
+N 600 0 600 90 {lab=nbias}
+N 600 90 600 120 {lab=nbias}
 N 600 120 600 150 {lab=nbias}
 C {devices/lab_wire.sym} 600 0 0 0 {name=l6 lab=nbias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 180 0 0 {name=M5 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 560 180 560 120 {lab=nbias}
 N 560 120 600 120 {lab=nbias}
-N 600 120 780 120 {lab=nbias}
-N 780 120 780 180 {lab=nbias}
+N 600 90 780 90 {lab=nbias}
+N 780 90 780 180 {lab=nbias}
 N 780 180 800 180 {lab=nbias}
 N 600 210 600 260 {lab=vss}
 N 600 180 600 210 {lab=vss}
@@ -211,41 +213,53 @@ N 1980 210 1980 260 {lab=vss}
 N 1960 180 1960 260 {lab=vss}
 N 2120 -220 2120 -160 {lab=iout}
 N 2120 -160 2260 -160 {lab=iout}
-C {devices/capa.sym} 200 360 0 0 {name=C2 m=1 value=3f}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l29 lab=sense}
-N 200 390 200 420 {lab=vss}
-C {devices/capa.sym} 360 360 0 0 {name=C3 m=1 value=3f}
-C {devices/lab_pin.sym} 360 330 0 0 {name=l30 lab=gate}
-N 360 390 360 420 {lab=vss}
-C {devices/capa.sym} 520 360 0 0 {name=C4 m=1 value=2f}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l31 lab=tail}
-N 520 390 520 420 {lab=vss}
-C {devices/capa.sym} 680 360 0 0 {name=C5 m=1 value=1f}
-C {devices/lab_pin.sym} 680 330 0 0 {name=l32 lab=fold_sense}
-N 680 390 680 420 {lab=vss}
-C {devices/capa.sym} 840 360 0 0 {name=C6 m=1 value=1f}
-C {devices/lab_pin.sym} 840 330 0 0 {name=l33 lab=fold_vin}
-N 840 390 840 420 {lab=vss}
-C {devices/capa.sym} 1000 360 0 0 {name=C7 m=1 value=1f}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l34 lab=mirror}
-N 1000 390 1000 420 {lab=vss}
-C {devices/capa.sym} 1160 360 0 0 {name=C8 m=1 value=1f}
-C {devices/lab_pin.sym} 1160 330 0 0 {name=l35 lab=pass_drain}
-N 1160 390 1160 420 {lab=vss}
-C {devices/capa.sym} 1320 360 0 0 {name=C9 m=1 value=1f}
-C {devices/lab_pin.sym} 1320 330 0 0 {name=l36 lab=copy_drain}
-N 1320 390 1320 420 {lab=vss}
-C {devices/capa.sym} 1480 360 0 0 {name=C10 m=1 value=1f}
-C {devices/lab_pin.sym} 1480 330 0 0 {name=l37 lab=pbias}
-N 1480 390 1480 420 {lab=vss}
-C {devices/capa.sym} 1640 360 0 0 {name=C11 m=1 value=1f}
-C {devices/lab_pin.sym} 1640 330 0 0 {name=l38 lab=nbias}
-N 1640 390 1640 420 {lab=vss}
-C {devices/capa.sym} 1800 360 0 0 {name=C12 m=1 value=1f}
-C {devices/lab_pin.sym} 1800 330 0 0 {name=l39 lab=ncasc}
-N 1800 390 1800 420 {lab=vss}
-C {devices/capa.sym} 1960 360 0 0 {name=C13 m=1 value=1f}
-C {devices/lab_pin.sym} 1960 330 0 0 {name=l40 lab=pcasc}
-N 1960 390 1960 420 {lab=vss}
-N 120 420 1960 420 {lab=vss}
-C {devices/lab_pin.sym} 120 420 0 0 {name=l41 lab=vss}
+C {devices/capa.sym} 200 400 0 0 {name=C2 m=1 value=3f}
+N 200 340 200 370 {lab=sense}
+C {devices/lab_pin.sym} 200 340 0 0 {name=l29 lab=sense}
+N 200 430 200 460 {lab=vss}
+C {devices/capa.sym} 360 400 0 0 {name=C3 m=1 value=3f}
+N 360 340 360 370 {lab=gate}
+C {devices/lab_pin.sym} 360 340 0 0 {name=l30 lab=gate}
+N 360 430 360 460 {lab=vss}
+C {devices/capa.sym} 520 400 0 0 {name=C4 m=1 value=2f}
+N 520 340 520 370 {lab=tail}
+C {devices/lab_pin.sym} 520 340 0 0 {name=l31 lab=tail}
+N 520 430 520 460 {lab=vss}
+C {devices/capa.sym} 680 400 0 0 {name=C5 m=1 value=1f}
+N 680 340 680 370 {lab=fold_sense}
+C {devices/lab_pin.sym} 680 340 0 0 {name=l32 lab=fold_sense}
+N 680 430 680 460 {lab=vss}
+C {devices/capa.sym} 840 400 0 0 {name=C6 m=1 value=1f}
+N 840 340 840 370 {lab=fold_vin}
+C {devices/lab_pin.sym} 840 340 0 0 {name=l33 lab=fold_vin}
+N 840 430 840 460 {lab=vss}
+C {devices/capa.sym} 1000 400 0 0 {name=C7 m=1 value=1f}
+N 1000 340 1000 370 {lab=mirror}
+C {devices/lab_pin.sym} 1000 340 0 0 {name=l34 lab=mirror}
+N 1000 430 1000 460 {lab=vss}
+C {devices/capa.sym} 1160 400 0 0 {name=C8 m=1 value=1f}
+N 1160 340 1160 370 {lab=pass_drain}
+C {devices/lab_pin.sym} 1160 340 0 0 {name=l35 lab=pass_drain}
+N 1160 430 1160 460 {lab=vss}
+C {devices/capa.sym} 1320 400 0 0 {name=C9 m=1 value=1f}
+N 1320 340 1320 370 {lab=copy_drain}
+C {devices/lab_pin.sym} 1320 340 0 0 {name=l36 lab=copy_drain}
+N 1320 430 1320 460 {lab=vss}
+C {devices/capa.sym} 1480 400 0 0 {name=C10 m=1 value=1f}
+N 1480 340 1480 370 {lab=pbias}
+C {devices/lab_pin.sym} 1480 340 0 0 {name=l37 lab=pbias}
+N 1480 430 1480 460 {lab=vss}
+C {devices/capa.sym} 1640 400 0 0 {name=C11 m=1 value=1f}
+N 1640 340 1640 370 {lab=nbias}
+C {devices/lab_pin.sym} 1640 340 0 0 {name=l38 lab=nbias}
+N 1640 430 1640 460 {lab=vss}
+C {devices/capa.sym} 1800 400 0 0 {name=C12 m=1 value=1f}
+N 1800 340 1800 370 {lab=ncasc}
+C {devices/lab_pin.sym} 1800 340 0 0 {name=l39 lab=ncasc}
+N 1800 430 1800 460 {lab=vss}
+C {devices/capa.sym} 1960 400 0 0 {name=C13 m=1 value=1f}
+N 1960 340 1960 370 {lab=pcasc}
+C {devices/lab_pin.sym} 1960 340 0 0 {name=l40 lab=pcasc}
+N 1960 430 1960 460 {lab=vss}
+N 120 460 1960 460 {lab=vss}
+C {devices/lab_pin.sym} 120 460 0 0 {name=l41 lab=vss}
