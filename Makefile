@@ -15,10 +15,6 @@ netlist: $(NETLISTS)
 setup:
 	python3 -m pip install --quiet -r requirements.txt
 
-# the schematics are typed out from the device lists
-xschem/%.sch xschem/%.sym: xschem/%.devices xschem/draw.py
-	python3 xschem/draw.py $<
-
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@mkdir -p build/netlist build/home/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/netlist --netlist_filename $*.spice $<

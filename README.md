@@ -85,8 +85,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | path | contents |
 |---|---|
-| xschem/*.devices | the leaf cells' device lists, hand-written, with the reason for each size |
-| xschem/*.sch, *.sym | schematics and symbols typed out from the device lists by xschem/draw.py |
+| xschem/*.sch, *.sym | the leaf cells, drawn in xschem with the reason for each size beside the device |
 | spice/sawtooth.spice, spice/pwm_mod.spice | the levels above the leaf cells, hand-written |
 | benches/ | ngspice decks and the bias loop's command bench |
 | measure/ | measurement code that the benches' post steps run |
