@@ -8,7 +8,7 @@ CORNER ?= tt
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: setup netlist check sim test clean
+.PHONY: setup netlist check sim test mismatch crossings clean
 
 netlist: $(NETLISTS)
 
@@ -25,6 +25,26 @@ check: setup netlist
 
 sim: netlist
 	signoff sim signoff/pwm_mod.toml $(BENCH) --corner $(CORNER)
+
+# Records too long for CI. A missed row does not stop the record, which lists misses too.
+SAMPLES ?= 100
+JOBS ?= 6
+RUN = $(shell git describe --always --dirty)
+CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple
+
+mismatch: netlist
+	-signoff sim signoff/pwm_mod.toml macro --corner tt,ss_cold,ff_hot --samples $(SAMPLES) -j $(JOBS) \
+		--out build/mismatch/corners > build/mismatch_corners.log 2>&1
+	-signoff sim signoff/crossing.toml macro --samples $(SAMPLES) -j $(JOBS) \
+		--out build/mismatch/crossings > build/mismatch_crossings.log 2>&1
+	python3 -m measure.records mismatch "\`make mismatch\` with $(SAMPLES) samples at $(RUN)" \
+		build/mismatch/corners build/mismatch/crossings > build/mismatch.rst && mv build/mismatch.rst doc/
+
+crossings: netlist
+	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+		--out build/crossings > build/crossings.log 2>&1
+	python3 -m measure.records crossings "\`make crossings\` at $(RUN)" build/crossings \
+		$(CROSSING_BENCHES) > build/crossings.rst && mv build/crossings.rst doc/
 
 test: setup
 	python3 -m pytest -q tests

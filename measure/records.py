@@ -1,0 +1,140 @@
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "pwm_mod.limits.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+STALLED_KHZ = 500
+
+
+def printed_figures(run):
+    """The 'name = number' lines that a run's deck and post step printed."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = run / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                found = FIGURE.match(line)
+                if found:
+                    figures[found[1]] = float(found[2])
+    return figures
+
+
+def runs_by_corner(folder, bench):
+    """Run folders of one bench, grouped by corner, nominal run first."""
+    corners = {}
+    for run in sorted((folder / "spec" / bench).iterdir()):
+        corner, _, sample = run.name.partition("_sample_")
+        corners.setdefault(corner, []).append((int(sample) if sample else None, run))
+    return {corner: sorted(runs, key=lambda item: -1 if item[0] is None else item[0])
+            for corner, runs in corners.items()}
+
+
+def spread(values):
+    if not values:
+        return "no value", "", "", ""
+    sigma = statistics.stdev(values) if len(values) > 1 else 0.0
+    return f"{statistics.mean(values):.2f}", f"{sigma:.2f}", f"{min(values):.2f}", f"{max(values):.2f}"
+
+
+def table(header, rows):
+    lines = [" | ".join(header)] + [" | ".join(row) for row in rows]
+    widths = [max(len(cells.split(" | ")[k]) for cells in lines) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line.split(" | "), widths)).rstrip()
+            for line in lines]
+    return "\n".join([rule, body[0], rule, *body[1:], rule])
+
+
+def mismatch(run_line, folders):
+    limits = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    low, high = limits["function_mismatch"]["min"], limits["function_mismatch"]["max"]
+
+    rows, notes = [], []
+    for folder in folders:
+        for corner, runs in runs_by_corner(Path(folder), "macro").items():
+            samples = [(seed, printed_figures(run)) for seed, run in runs if seed is not None]
+            frequencies = [figures["freq_khz"] for _, figures in samples if "freq_khz" in figures]
+            duties = [figures["duty_mid_pct"] for _, figures in samples if "duty_mid_pct" in figures]
+            stalled = [seed for seed, figures in samples
+                       if figures.get("freq_khz", 0) < STALLED_KHZ]
+            missed = [(seed, figures["duty_mid_pct"]) for seed, figures in samples
+                      if "duty_mid_pct" in figures and not low <= figures["duty_mid_pct"] <= high]
+            rows.append([corner, str(len(samples)), *spread(frequencies), *spread(duties),
+                         str(len(stalled)), str(len(missed))])
+            if stalled:
+                notes.append(f"At {corner}, seeds {', '.join(map(str, stalled))} gave no oscillation "
+                             f"above {STALLED_KHZ} kHz.")
+            if missed:
+                listed = ", ".join(f"{seed} ({value:.2f}%)" for seed, value in missed)
+                notes.append(f"At {corner}, the duty at mid-window of seeds {listed} lies outside "
+                             f"{low:g} to {high:g}%.")
+
+    header = ["corner", "samples", "f mean", "f sigma", "f min", "f max",
+              "D mean", "D sigma", "D min", "D max", "stalled", "D outside"]
+    text = ["Mismatch of the whole macro", "===========================", "",
+            f"Written by measure/records.py from {run_line}. Seeds 1 upwards are drawn by signoff's "
+            "fixed-seed mismatch on every device of the schematic netlists. Frequency f is in kHz and "
+            f"duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above "
+            f"{STALLED_KHZ} kHz.", "", table(header, rows), ""]
+    text += notes or ["Every seed oscillated, and every duty lies within the row's limits."]
+    return "\n".join(text) + "\n"
+
+
+def crossings(run_line, folder, benches):
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    figures = {}
+    corners = []
+    for bench in benches:
+        for corner, runs in runs_by_corner(Path(folder), bench).items():
+            if corner not in corners:
+                corners.append(corner)
+            for seed, run in runs:
+                if seed is None:
+                    for name, value in printed_figures(run).items():
+                        figures[f"{bench}.{name}", corner] = value
+
+    rows = []
+    for spec in specs:
+        bench = spec["figure"].split(".")[0]
+        if bench not in benches or spec.get("corners") == ["tt"]:
+            continue
+        limit = " to ".join(f"{spec[key]:g}" for key in ("min", "max") if key in spec)
+        if "min" in spec and "max" not in spec:
+            limit = f"at least {spec['min']:g}"
+        if "max" in spec and "min" not in spec:
+            limit = f"at most {spec['max']:g}"
+        cells = []
+        for corner in corners:
+            value = figures.get((spec["figure"], corner))
+            if value is None:
+                cells.append("no value")
+                continue
+            met = spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
+            cells.append(f"{value:.4g}" + ("" if met else " (missed)"))
+        rows.append([spec["name"], spec["figure"], f"{limit} {spec.get('unit', '')}".strip(), *cells])
+
+    text = ["Crossings of the corners", "========================", "",
+            f"Written by measure/records.py from {run_line}. Each crossing takes the slow or fast "
+            "process at one end of the temperature range with the low supply and the passives at one "
+            "end of their spread. One nominal run of each bench is made, with no mismatch.", "",
+            table(["row", "figure", "limit", *corners], rows), ""]
+    return "\n".join(text) + "\n"
+
+
+def main(arguments):
+    if len(arguments) >= 3 and arguments[0] == "mismatch":
+        sys.stdout.write(mismatch(arguments[1], arguments[2:]))
+        return 0
+    if len(arguments) >= 4 and arguments[0] == "crossings":
+        sys.stdout.write(crossings(arguments[1], arguments[2], arguments[3:]))
+        return 0
+    print("usage: python3 -m measure.records mismatch RUN FOLDER... | crossings RUN FOLDER BENCH...",
+          file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
