@@ -8,7 +8,7 @@ CORNER ?= tt
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: setup netlist check sim test clean
+.PHONY: setup netlist layout layout-png check sim test clean
 
 netlist: $(NETLISTS)
 
@@ -24,7 +24,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	$(XSCHEM) -o $(CURDIR)/build/netlist --netlist_filename $*.spice $<
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
-check: setup netlist
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sawtooth.gds
+
+# Magic runs in build/layout, so that its side files stay out of the sources
+build/layout/sawtooth.gds: layout/sawtooth.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/sawtooth.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@if grep '^CLASH' build/layout/magic.log; then rm -f $@; exit 1; fi
+	@test -s $@
+
+layout-png: doc/sawtooth_layout.png
+
+doc/sawtooth_layout.png: build/layout/sawtooth.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+check: setup netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: netlist
