@@ -1,4 +1,4 @@
-set pedestal_length 32.1
+set pedestal_length 34.0
 
 load sawtooth -silent
 snap internal
@@ -291,12 +291,10 @@ logic xschmitt_m10 sky130_fd_pr__nfet_01v8 N 1 decision tripb
 logic xschmitt_m11 sky130_fd_pr__pfet_01v8 P 2 tripb trip
 logic xschmitt_m12 sky130_fd_pr__nfet_01v8 N 1 tripb trip
 
-# OTA1 loads M5 and M6, common centroid between dummies
+# OTA1 loads M5 and M6, mirrored between dummies
 set cursor(N) [expr {$cursor(N) + 1.0}]
-mos xschmitt_m56 sky130_fd_pr__nfet_01v8_lvt N 3 4 6 0
-array_pins xschmitt_m56 {
-    d {mirror vss mirror} {mirror vss stage} {mirror stage vss} {mirror mirror vss} d
-}
+mos xschmitt_m56 sky130_fd_pr__nfet_01v8_lvt N 3 2 4 0
+array_pins xschmitt_m56 {d {mirror mirror vss} {mirror vss stage} d}
 
 # R2: sixteen units in one row with a dummy at each end, tapped four units above v0
 set cursor(N) [expr {$cursor(N) + 1.0}]
