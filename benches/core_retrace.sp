@@ -1,5 +1,4 @@
 drawn sawtooth core with its bias, retrace as a share of the period
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/benches/loads.spice
 
 * The bias blocks are no cells of this configuration, so their schematic netlists are read here.

@@ -1,5 +1,4 @@
 pwm_mod frequency over supply and temperature at the corner's process
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/spice/pwm_mod.spice
 .include $ROOT/benches/loads.spice
 

@@ -1,5 +1,4 @@
 sawtooth frequency against IB3 over the frequency-setting range
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/benches/loads.spice
 
 .param setting=0.40

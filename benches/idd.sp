@@ -1,5 +1,4 @@
 pwm_mod supply current at mid-window
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/spice/pwm_mod.spice
 .include $ROOT/benches/loads.spice
 
@@ -22,6 +21,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* Gear integration is used, because the trapezoidal rule rings the ideal supply against the
+* decoupling capacitors from one step to the next after each reset.
+option method=gear
 tran 1n 14u 0 2n
 wrdata idd.txt v(clk) i(vsupply)
 .endc

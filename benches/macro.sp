@@ -1,5 +1,4 @@
 pwm_mod at the nominal setting with the error amplifier as follower at mid-window
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/spice/pwm_mod.spice
 .include $ROOT/benches/loads.spice
 

@@ -1,5 +1,4 @@
 sawtooth core alone with its bias, retrace as a share of the period
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/benches/loads.spice
 
 * supply and references ramp in 1 us through their source impedances

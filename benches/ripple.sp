@@ -1,5 +1,4 @@
 pwm_mod duty cycle with 50 mVpp at 20 MHz on vdd, cycle by cycle against a clean run
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/spice/pwm_mod.spice
 .include $ROOT/benches/loads.spice
 

@@ -1,5 +1,4 @@
 pwm_mod power-up in four orders of vdd, vref and vfs
-.include $ROOT/spice/sawtooth.spice
 .include $ROOT/spice/pwm_mod.spice
 .include $ROOT/benches/loads.spice
 

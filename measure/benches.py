@@ -14,6 +14,7 @@ BIAS_UP = 6e-6
 
 # the follower, with unity gain above 20 MHz, settles a 50 mV control step well within a microsecond
 DUTY_SETTLE = 1.5e-6
+DUTY_TAIL = 4e-6
 RIPPLE_FREQUENCY = 20e6
 POWER_UP_ORDERS = ("together", "reference_late", "reference_first", "setting_late")
 
@@ -44,16 +45,18 @@ def level_windows(time, control, start, step=0.02):
     return windows
 
 
+def settled(time, pwm, vdd):
+    """Start of steady operation: pwm is held low until the bias is up, which takes longest at
+    the slow corners, and the pedestal and the follower then need a few cycles to settle."""
+    rises = waveform.crossings(time, pwm, vdd / 2, "rise")
+    return max(BIAS_UP, rises[0] + SETTLE) if len(rises) else BIAS_UP
+
+
 def macro(folder, vdd):
     data = read_table(folder / "macro.txt", ["v(pwm)", "v(clk)"])
     time = data["time"]
 
-    # pwm is held low until the bias is up, which takes longest at the slow corners, and the
-    # follower then needs a few cycles to settle, so only the cycles after that are averaged
-    rises = waveform.crossings(time, data["v(pwm)"], vdd / 2, "rise")
-    if len(rises) == 0:
-        raise MeasurementError("pwm never rises")
-    start = max(BIAS_UP, rises[0] + SETTLE)
+    start = settled(time, data["v(pwm)"], vdd)
     _, duties = waveform.duty_cycles(time, data["v(pwm)"], vdd / 2, start)
     if len(duties) < 4:
         raise MeasurementError(f"{len(duties)} whole pwm cycles after {start:.3g} s, 4 needed")
@@ -113,7 +116,10 @@ def duty_transfer(time, pwm, control, vdd):
         if end - begin < DUTY_SETTLE + 3e-6:
             raise MeasurementError(f"control level {level:.3f} V is held for {end - begin:.3g} s only")
         levels.append(level)
-        duties.append(waveform.steady_duty(time, pwm, vdd / 2, max(begin + DUTY_SETTLE, BIAS_UP), end))
+        # only the last part of a level is taken, so that the first level, held until the
+        # bias is up at the slow corners, leaves out the pulses of the start-up
+        start = max(begin + DUTY_SETTLE, end - DUTY_TAIL, BIAS_UP)
+        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end))
     return np.array(levels), np.array(duties)
 
 

@@ -41,8 +41,8 @@ T {a fifth of the unit, so it
 sits about one overdrive
 lower} 2575 -385 0 0 0.2 0.2 {}
 T {eight units of 4/4} 3015 -385 0 0 0.2 0.2 {}
-T {three units of eight,
-IB3 = 0.375 IFS} 3495 -385 0 0 0.2 0.2 {}
+T {13/32 of the diode, IB3 = 0.41 IFS, so that
+the drawn ramp with its MIM fringe runs at 1 MHz} 3495 -385 0 0 0.2 0.2 {}
 T {2.0 IG: v0 rises by half the
 window's fall, so mid-window
 duty stays put over temperature} 3700 -270 0 0 0.2 0.2 {}
@@ -389,7 +389,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2980 180 0 0 {name=M15 W=8 L=4 nf=2 mult=1 ad
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -420 0 0 {name=M16 W=32 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3160 -270 0 0 {name=R4 W=0.35 L=103 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -350 2 1 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -420 0 0 {name=M17 W=12 L=4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -420 0 0 {name=M17 W=13 L=4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 680 0 0 {name=M18 W=10 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 120 1480 2 0 {name=R5 W=0.35 L=185 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 680 0 0 {name=M19 W=32 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
