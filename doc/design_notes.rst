@@ -11,7 +11,7 @@ With an input pair of L = 0.35 um, the comparator's pair left saturation at ff, 
 Schematic pins of the pfet symbol
 ---------------------------------
 
-The first schematics typed out by ``xschem/draw.py`` placed the pfet's drain and source on each other's pins. The kit's pfet symbol has its source at the top and its drain at the bottom, the reverse of the nfet. The pin table of ``draw.py`` was corrected.
+The first schematics typed out by ``xschem/draw.py`` placed the pfet's drain and source on each other's pins. The kit's pfet symbol has its source at the top and its drain at the bottom, the reverse of the nfet. The pin table of ``draw.py`` was corrected. The script has since been retired, and every leaf cell is drawn in xschem.
 
 ``reset`` discards ``alter``
 ----------------------------
@@ -74,3 +74,53 @@ Duty spread over mismatch
 Over the ten mismatch samples at tt, duty at mid-window spans 46.1 to 58.3%, inside the 40 to 60% of function_mismatch with 1.7% to spare. Probing the samples showed several contributions of similar size. The reference vtoi's offset is about 5 mV rms, so IREF moves by about 1% rms. IB2 moves by about 2% rms against IREF in the bias bank's mirrors. The comparator's offset is about 6.5 mV rms, and the error amplifier adds a few millivolts. Duty falls by about 1% for each 1% of IB2, because v0 and the window both scale with IB2.
 
 Larger mirrors in bias_bank and a 16/1 comparator pair with 5/4 loads narrowed the spread to 48.2 to 57.2%. The comparator's delay then grew so much that at ff_hot the 0.70 V control level left no whole pwm cycle in the ripple bench, and with the larger mirrors the temperature deviation of f at ff_hot rose from 1.19 to 1.73%. Both changes were taken back, and the spread is left for the mismatch work on the blocks.
+
+Schmitt trigger locked in reset at ss, 125 C
+--------------------------------------------
+
+At the crossing ss, 125 C, 1.62 V with resistors and capacitors high, one of ten mismatch samples of the macro bench held the ramp at v0 from 3 us on. OTA2 held the threshold at VL, only IB2·R2/16 = 31 mV above v0, and with the ramp that little below VL, OTA1's decision node rested at 0.79 V, between the inverter's levels. clk and pwm stayed high, which would hold the buck's high-side switch on. The tap of R2 was moved to four units above v0, so that VL − v0 = IB2·R2/4, about 125 mV, and the comparator's output gate now holds pwm low while the reset switch is on. The crossing is kept as the row no_lockup of ``signoff/crossing.toml`` with ten samples.
+
+Mid-window duty moved with temperature
+--------------------------------------
+
+At ff, 125 C, 1.62 V the mid-window duty was 57.5% before mismatch. The temperature correction narrows the window as it warms, and v0, which carried IB2 and IB3 alone, fell with it, so the middle of the window moved away from the middle of the control range. The bias bank now sends a share of the correction current into R0 as well, so that v0 rises by half of the window's fall and the centre of the window stays put.
+
+Duty spread at the fast corner
+------------------------------
+
+Over ten mismatch samples, the mid-window duty spanned 50.5 to 62.8% at ff_hot. The matched devices of the bias bank's IB2 and IREF mirrors were lengthened to L = 8, the vtoi pass device and its copy were made 8/8, OTA1's input pair 16/1, and R0 was lengthened to 34 um to centre the duty. The ten samples then span 48.2 to 52.4% at ff_hot, 47.6 to 54.2% at ss_cold and 47.5 to 52.4% at tt, with the schematic core (``signoff sim`` of the macro bench with ten samples at each corner).
+
+Comparator pair kicked ea_out at reset
+--------------------------------------
+
+A 32/2 comparator input pair with eight fingers, tried for a smaller offset, coupled the ramp's fall at each reset through its gate capacitance into ea_out. In the duty bench at ss_cold this gave a short pwm pulse at the reset. The pair went back to 16/1 in four fingers, and the comparator keeps its 40 uA tail.
+
+OTA1 loads and supply ripple
+----------------------------
+
+With OTA1's loads lengthened to 6/4 for a smaller offset, ripple_duty at ss_cold rose to between 0.53 and 0.75% over the pair sizes tried, against 0.5% allowed. The ripple bench at ss_cold gave 0.58% with an 8/1 pair and 6/4 loads, 0.46% with an 8/1 pair and 3/2 loads, and 0.30% with a 16/1 pair and 3/2 loads. Doubling OTA1's tail current with the 6/4 loads made it worse, 1.0%. The slower mirror of the long loads lets the supply ripple move the time at which OTA1 trips. The loads went back to 3/2 with the 16/1 pair, which keeps the offset small through the pair.
+
+Ripple bench levels outside the window
+--------------------------------------
+
+The ripple bench first held its control at 0.30, 0.50 and 0.70 V. At the crossing ff, 125 C, 1.62 V with resistors and capacitors high, the top of the window fell below 0.70 V, pwm stayed high for the whole third level, and ripple_duty got no value. The bench now runs 10 us without ripple first, takes the mean of v0 and the ramp's peak, and sets its levels at 10, 50 and 90% of that window.
+
+Ripple comparison at the start of a level
+-----------------------------------------
+
+At ff_hot the ripple moved one pwm edge from just before the start of a compared span to just after it, so that rippled cycle had no clean cycle near it and the measurement refused the run. The clean cycles are now taken over a span one period wider than the rippled ones.
+
+Start-up averaged into the mid-window duty
+------------------------------------------
+
+The vtoi starts slowly at ss_cold. Its output stays near 40 mV until about 4 us, and bias_ok rises between 5.4 and 6.2 us over the mismatch samples. The macro measurement averaged every cycle from 6 us, so it took in the first cycle after bias_ok, at up to 98.8%, and the cycles in which the follower settled. Four of ten samples at ss_cold read 58.1 to 63.6% while their steady duty was 49 to 54%. The measurement now averages the cycles that begin 3 us after pwm first rises, and the macro run was lengthened to 17 us. The duty bench holds its first level until 16 us and takes each level's duty over its last 4 us, and the retrace run was lengthened to 14 us, for the same reason.
+
+Frequency of the drawn core
+---------------------------
+
+With the core extracted, the macro ran at 926 kHz at tt against 998 kHz with the schematic core. Most of the difference is capacitance on the ramp. Summing the C elements on ramp in the extracted netlist gives 256 fF, of which 220 fF is the fringe between the MIM units' top plates and their bottom plate, found by extracting a lone 2 × 2 array of the same units. The kit's MIM model has an area term only, so that fringe is real and adds to C. IB3 was raised from 3/8 to 13/32 of the setting current, which brings the macro with the extracted core to 990 kHz at tt.
+
+Ringing in the supply current
+-----------------------------
+
+The supply current alternated by several microamperes from one time step to the next for hundreds of nanoseconds after each reset. This is the trapezoidal rule ringing the ideal supply against the decoupling capacitors. The idd bench now integrates with gear. With the extracted core at tt the mean supply current is 289.69 uA with the trapezoidal rule and 289.65 uA with gear, and the step-to-step change of the current between 8 and 9 us halved, from 53 to 27 uA rms.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
+The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -61,4 +61,49 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - The specification judges rows on the extracted netlist where the core is drawn and requires DRC and LVS through a configuration of kind analog. With only the configuration of kind models, 50 fF of layout capacitance on the threshold node or an LVS error in the core would pass every row.
      - high
      - The drawn core gets its own configuration of kind analog, signoff/sawtooth.toml, with DRC, LVS and the frequency, tracking and retrace rows. The macro's duty, ripple and start-up benches then use the extracted core.
-     - not built yet, listed in signoff/pending
+     - signoff/sawtooth.toml (DRC, LVS, core_retrace), and every row of signoff/pwm_mod.toml judged with the core extracted
+   * - F1
+     - The leaf cells were typed out by a script as grids of loose symbols joined by labels, so a 54-device bias bank could not be read.
+     - high
+     - Each of the six leaf cells is drawn and wired in xschem, vdd at the top and signal left to right, with the reason for each size beside its device. netgen found each new netlist equal to the old one before the script and its device lists were retired.
+     - LVS of the drawn core against the schematics in signoff/sawtooth.toml, and both circuit faults planted on the schematics
+   * - F2
+     - Ten mismatch samples gave a mid-window duty of 50.5 to 62.8% at ff_hot, one sample outside 40 to 60%.
+     - high
+     - Longer mirrors in the bias bank, 8/8 vtoi pass devices, a 16/1 OTA1 pair and R0 lengthened to centre the duty.
+     - function_mismatch_corners at ss_cold and ff_hot in signoff/pwm_mod.toml, and ``make mismatch`` (doc/mismatch.rst)
+   * - F3
+     - At ss, 125 C, 1.62 V with resistors and capacitors high, one of ten samples held the ramp at v0 with clk and pwm high for good, because VL was only 31 mV above v0.
+     - high
+     - VL is a quarter of the window above v0, about 125 mV, and pwm is held low while the reset switch is on.
+     - no_lockup in signoff/crossing.toml, and the stalled-seed count of ``make mismatch``
+   * - F4
+     - The supply current rang from one time step to the next after each reset in the trapezoidal runs.
+     - low
+     - The idd bench integrates with gear. The mean current was the same within 0.05 uA with either method at tt.
+     - idd (supply_current), and the note in doc/design_notes.rst
+   * - F5
+     - The ripple bench held fixed control levels, and at ff, 125 C, 1.62 V with resistors and capacitors high its third level lay above the window, so ripple_duty got no value.
+     - medium
+     - The levels are set at 10, 50 and 90% of the window found at the corner by a run without ripple.
+     - ripple (ripple_duty) at the three corners, and the ripple bench in ``make crossings`` (doc/crossings.rst)
+   * - P1
+     - A probe through pwm_mod into the extracted core gets no vector, which voids the run.
+     - high
+     - The threshold is a port of the core, and every bench probes only nets of the pwm_mod level.
+     - ripple (ripple_duty) with the core extracted
+   * - P2
+     - At ff, 125 C, 1.62 V the mid-window duty was 57.5% before mismatch, so the spread had little room.
+     - high
+     - v0 rises by half of the window's fall with temperature, through the pedestal's share of the correction current.
+     - function_mismatch_corners, and ``make mismatch`` at the three crossings
+   * - P3
+     - LVS refuses the ideal wire-load capacitors that the core's schematics carried.
+     - high
+     - The core's schematics carry no wire loads. The drawn core is simulated from its extraction.
+     - LVS in signoff/sawtooth.toml
+   * - P4
+     - In a configuration of kind analog a row fails when its bench uses a listed cell that has no layout, and subcircuits are found only in listed files.
+     - medium
+     - The sawtooth cell's schematic key lists sawtooth.spice with the Schmitt trigger and integrator netlists, and its row core_retrace has a deck that includes the vtoi and bias bank netlists itself.
+     - core_retrace in signoff/sawtooth.toml
