@@ -41,7 +41,7 @@ doc/sawtooth_layout.png: build/layout/sawtooth.gds layout/render.py
 check: setup netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/pwm_mod.toml $(BENCH) --corner $(CORNER)
 
 # Records too long for CI. A missed row does not stop the record, which lists misses too.
@@ -50,7 +50,7 @@ JOBS ?= 6
 RUN = $(shell git describe --always --dirty)
 CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple
 
-mismatch: netlist
+mismatch: netlist layout
 	-signoff sim signoff/pwm_mod.toml macro --corner tt,ss_cold,ff_hot --samples $(SAMPLES) -j $(JOBS) \
 		--out build/mismatch/corners > build/mismatch_corners.log 2>&1
 	-signoff sim signoff/crossing.toml macro --samples $(SAMPLES) -j $(JOBS) \
@@ -58,7 +58,7 @@ mismatch: netlist
 	python3 -m measure.records mismatch "\`make mismatch\` with $(SAMPLES) samples at $(RUN)" \
 		build/mismatch/corners build/mismatch/crossings > build/mismatch.rst && mv build/mismatch.rst doc/
 
-crossings: netlist
+crossings: netlist layout
 	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 		--out build/crossings > build/crossings.log 2>&1
 	python3 -m measure.records crossings "\`make crossings\` at $(RUN)" build/crossings \

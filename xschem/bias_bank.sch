@@ -4,6 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {delay compensation, IFS/8 out of IB2} 4000 -640 0 0 0.3 0.3 {}
+T {one unit of the IFS diode, IFS/8 = 0.31 IB3.
+Taken out of IB2, it shortens the window by
+0.31 IB3 R2, which cancels about 18 ns of the
+fixed delay in each period, so f stays linear in IB3} 4075 -385 0 0 0.2 0.2 {}
+T {1:1 into ib2} 4275 205 0 0 0.2 0.2 {}
 T {input diodes} 40 -600 0 0 0.3 0.3 {}
 T {bias lines into the blocks' pfet diodes} 520 -600 0 0 0.3 0.3 {}
 T {temperature correction} 1240 -600 0 0 0.3 0.3 {}
@@ -71,8 +77,8 @@ level at low vdd} 2735 915 0 0 0.2 0.2 {}
 T {two more stages give a sharp
 edge, so pwm is not released
 while bias_ok is part way up} 3335 915 0 0 0.2 0.2 {}
-N -100 -500 3950 -500 {lab=vdd}
-N -100 260 3950 260 {lab=vss}
+N -100 -500 4350 -500 {lab=vdd}
+N -100 260 4350 260 {lab=vss}
 N 40 60 120 60 {lab=ifs}
 N 120 60 120 120 {lab=ifs}
 N 120 120 120 150 {lab=ifs}
@@ -353,6 +359,22 @@ N 2800 1730 2800 1760 {lab=vss}
 N 3000 1640 3000 1670 {lab=ready_late}
 N 3000 1730 3000 1760 {lab=vss}
 N 120 1760 3000 1760 {lab=vss}
+N 4060 -450 4060 -500 {lab=vdd}
+N 4060 -420 4060 -450 {lab=vdd}
+N 4000 -420 4020 -420 {lab=frequency_filtered}
+N 4060 -390 4060 120 {lab=ib3_copy}
+N 4060 120 4060 150 {lab=ib3_copy}
+N 4000 120 4060 120 {lab=ib3_copy}
+N 4000 120 4000 180 {lab=ib3_copy}
+N 4000 180 4020 180 {lab=ib3_copy}
+N 4060 120 4200 120 {lab=ib3_copy}
+N 4200 120 4200 180 {lab=ib3_copy}
+N 4200 180 4220 180 {lab=ib3_copy}
+N 4060 180 4060 210 {lab=vss}
+N 4060 210 4060 260 {lab=vss}
+N 4260 180 4260 210 {lab=vss}
+N 4260 210 4260 260 {lab=vss}
+N 4260 0 4260 150 {lab=ib2}
 C {devices/iopin.sym} -100 -500 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 260 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 280 60 0 0 {name=p3 lab=iref}
@@ -502,3 +524,9 @@ C {devices/lab_pin.sym} 2600 1640 0 0 {name=l64 lab=supply_tail}
 C {devices/lab_pin.sym} 2800 1640 0 0 {name=l65 lab=ready}
 C {devices/lab_pin.sym} 3000 1640 0 0 {name=l66 lab=ready_late}
 C {devices/lab_pin.sym} 120 1760 0 0 {name=l67 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4040 -420 0 0 {name=M39 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4040 180 0 0 {name=M40 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4240 180 0 0 {name=M41 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4000 -420 0 0 {name=l68 lab=frequency_filtered}
+C {devices/lab_pin.sym} 4260 0 0 1 {name=l69 lab=ib2}
+C {devices/lab_wire.sym} 4130 120 0 0 {name=l70 lab=ib3_copy}
