@@ -128,4 +128,4 @@ The supply current alternated by several microamperes from one time step to the 
 Frequency tracking of the drawn core
 ------------------------------------
 
-With the core extracted, ftrack.lin_err_pct rose from 1.52% to 3.16% at tt and 3.42% at ff_hot, against 3% allowed. A fit of 1/f against 1/IB3 gives the fixed time in each period, 15 ns with the schematic core and 36 ns with the extracted core at tt. OTA1 took 27 ns instead of 10 ns to trip at the highest setting, because its stage and mirror nodes carry about 25 fF of wiring each and every finger of the drawn pair has its own diffusion, and the clock stayed high 12 ns instead of 7 ns. A fixed time bends f against IB3, since the charge IB3·t is lost from each period. Twice and three times OTA1's bias current gave 2.50% and 2.21% at tt, the latter for about 64 uA more supply current. The bias bank now takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks by 0.31 IB3·R2 and the fixed time is cancelled in part. With the extracted core, lin_err_pct is 1.53% at tt, 1.42% at ss_cold and 1.55% at ff_hot (``signoff sim`` of the rows at the three corners). A larger copy, IFS/4, cancelled nearly all of it at tt and ff_hot but left 4.2% at ss_cold, where f bends the other way through the middle of the range. The same change brought ripple_duty at ss_cold from 0.504% to 0.374%.
+With the core extracted, ftrack.lin_err_pct rose from 1.52% to 3.16% at tt and 3.42% at ff_hot, against 3% allowed. A fit of 1/f against 1/IB3 gives the fixed time in each period, 15 ns with the schematic core and 36 ns with the extracted core at tt. In a run of the ftrack deck by hand at the highest setting, with signoff's .spiceinit, OTA1 took 27 ns instead of 10 ns to trip after the ramp passed VH, because its stage and mirror nodes carry about 25 fF of wiring each and every finger of the drawn pair has its own diffusion, and the clock stayed high 12 ns instead of 7 ns. A fixed time bends f against IB3, since the charge IB3·t is lost from each period. Twice and three times OTA1's bias current gave 2.39% and 2.09% at tt in such runs, the latter for about 64 uA more supply current. The bias bank now takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks by 0.31 IB3·R2 and the fixed time is cancelled in part. With the extracted core, lin_err_pct is 1.53% at tt, 1.42% at ss_cold and 1.55% at ff_hot (``signoff sim`` of the rows at the three corners). A larger copy, IFS/4, left 0.23% at tt and 0.27% at ff_hot but 3.74% at ss_cold in runs by hand, where f bends the other way through the middle of the range. The same change brought ripple_duty at ss_cold from 0.504% to 0.374%.
