@@ -10,9 +10,9 @@ STALLED_KHZ = 500
 
 
 def printed_figures(run):
-    """The 'name = number' lines that a run's deck and post step printed."""
+    """The 'name = number' lines that a run's deck, post step or command bench printed."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = run / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
