@@ -49,11 +49,13 @@ SAMPLES ?= 100
 JOBS ?= 6
 RUN = $(shell git describe --always --dirty)
 CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple
+# signoff sim draws samples at the first corner only unless the corners are named
+CROSSINGS := ss_cold_low,ff_hot_high,ss_hot_high
 
 mismatch: netlist layout
 	-signoff sim signoff/pwm_mod.toml macro --corner tt,ss_cold,ff_hot --samples $(SAMPLES) -j $(JOBS) \
 		--out build/mismatch/corners > build/mismatch_corners.log 2>&1
-	-signoff sim signoff/crossing.toml macro --samples $(SAMPLES) -j $(JOBS) \
+	-signoff sim signoff/crossing.toml macro --corner $(CROSSINGS) --samples $(SAMPLES) -j $(JOBS) \
 		--out build/mismatch/crossings > build/mismatch_crossings.log 2>&1
 	python3 -m measure.records mismatch "\`make mismatch\` with $(SAMPLES) samples at $(RUN)" \
 		build/mismatch/corners build/mismatch/crossings > build/mismatch.rst && mv build/mismatch.rst doc/

@@ -13,7 +13,7 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
  ea_inp, ea_inn ─► error_amp ─ ea_out ─► pwm_comp ─► pwm
 ```
 
-The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm is high while the ramp is below ea_out. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up.
+The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm is high while the ramp is below ea_out. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up.
 
 ## Results
 
@@ -66,7 +66,7 @@ The tests of the measurement code:
 
     make test
 
-`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner.
+`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, about half an hour on eight cores) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures and the parts not built yet.
 
@@ -77,6 +77,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | signoff | the project's sign-off: runs the benches at each corner and holds each figure to its row |
 | ngspice | every simulation |
 | xschem | netlists of the leaf cells |
+| Magic | the sawtooth core's layout, from layout/sawtooth.tcl |
+| netgen | LVS of the core, through signoff |
+| KLayout's Python module | the layout plot, `make layout-png` only |
 | sky130A under $PDK_ROOT | device models |
 | python3 with numpy and pytest | measurement code and its tests |
 | GNU make | the build |
@@ -87,8 +90,10 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 |---|---|
 | xschem/*.sch, *.sym | the leaf cells, drawn in xschem with the reason for each size beside the device |
 | spice/sawtooth.spice, spice/pwm_mod.spice | the levels above the leaf cells, hand-written |
+| layout/sawtooth.tcl | the sawtooth core drawn in Magic, a hand-written script of placements and routes |
+| layout/render.py | the plot of the layout, doc/sawtooth_layout.png, made by `make layout-png` |
 | benches/ | ngspice decks and the bias loop's command bench |
 | measure/ | measurement code that the benches' post steps run |
 | signoff/ | configuration, the specification's limits (a copy of the locked file) and the pending list |
 | tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the records of mismatch and crossings that `make mismatch` and `make crossings` write, and the layout plot |
