@@ -66,7 +66,7 @@ The tests of the measurement code:
 
     make test
 
-`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, about half an hour on eight cores) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst.
+`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, 17 minutes with eight jobs) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures and the parts not built yet.
 
