@@ -1,7 +1,7 @@
 Mismatch of the whole macro
 ===========================
 
-Written by measure/records.py from `make mismatch` with 100 samples at 9d76520. Seeds 1 upwards are drawn by signoff's fixed-seed mismatch on every device of the schematic netlists. Frequency f is in kHz and duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above 500 kHz.
+Written by measure/records.py from `make mismatch` with 100 samples at 9d76520. Seeds 1 upwards are drawn by signoff's fixed-seed mismatch on every device, with the sawtooth core taken from its extraction. Frequency f is in kHz and duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above 500 kHz.
 
 ===========  =======  =======  =======  =======  =======  ======  =======  =====  =====  =======  =========
 corner       samples  f mean   f sigma  f min    f max    D mean  D sigma  D min  D max  stalled  D outside

@@ -76,7 +76,8 @@ def mismatch(run_line, folders):
               "D mean", "D sigma", "D min", "D max", "stalled", "D outside"]
     text = ["Mismatch of the whole macro", "===========================", "",
             f"Written by measure/records.py from {run_line}. Seeds 1 upwards are drawn by signoff's "
-            "fixed-seed mismatch on every device of the schematic netlists. Frequency f is in kHz and "
+            "fixed-seed mismatch on every device, with the sawtooth core taken from its extraction. "
+            "Frequency f is in kHz and "
             f"duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above "
             f"{STALLED_KHZ} kHz.", "", table(header, rows), ""]
     text += notes or ["Every seed oscillated, and every duty lies within the row's limits."]
