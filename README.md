@@ -17,32 +17,35 @@ The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit a656e4d, which ran `signoff run signoff/pwm_mod.toml` at the three corners of the specification. Every block was simulated from its schematic netlist with junction areas and estimated wire loads, since no layout has been drawn yet. The verdict of that run was SIGNOFF OPEN, with only the items of signoff/pending open.
+The figures below come from one run of `.ci/run` on a fresh clone of commit f6908bf with an empty HOME, which took 7 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The verdicts of that run were SIGNOFF PASS for signoff/sawtooth.toml and signoff/crossing.toml and SIGNOFF OPEN for signoff/pwm_mod.toml, with only the items of signoff/pending open.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typ | macro.freq_khz | 900 to 1100 kHz | 994.9 | | |
-| function | macro.duty_mid_pct | 40 to 60% | 50.07 | 47.49 | 54.75 |
-| function_mismatch | macro.duty_mid_pct | 40 to 60% | 46.08 to 58.33 over 10 samples | | |
-| freq_supply_temp | fstab.dev_pct | at most 5% | 1.425 | 1.448 | 1.377 |
-| freq_temp_stretch | fstab.temp_dev_pct | at most 2% (stretch) | 1.138 | 1.121 | 1.188 |
-| freq_tracking | ftrack.lin_err_pct | at most 3% | 1.570 | 1.594 | 1.742 |
-| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.1 | 121.7 | 223.0 |
-| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1466 | 1124 | 1937 |
-| duty_linearity | duty.lin_err_pct | at most 2% abs | 0.137 | 0.039 | 0.107 |
-| duty_span_low | duty.min_pct | at most 10% | 0 | 0 | 0 |
-| duty_span_high | duty.max_pct | at least 90% | 100 | 100 | 100 |
-| ripple_duty | ripple.duty_shift_pct | at most 0.5% abs | 0.230 | 0.367 | 0.384 |
-| retrace | retrace.frac_pct | at most 3% | 1.210 | 1.079 | 1.203 |
-| ea_gain | ea_loop.gain_db | at least 55 dB | 67.90 | 68.26 | 65.36 |
-| ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 82.17 | 88.60 | 74.00 |
-| supply_current | idd.total_ua | at most 400 uA | 258.3 | | |
-| bias_stability | bias_loop.pm_deg | at least 60 deg | 82.66 | 85.38 | 80.15 |
+| freq_supply_temp | fstab.dev_pct | at most 5 % | 2.055 | 1.654 | 2.13 |
+| freq_temp_stretch | fstab.temp_dev_pct | at most 2 % (stretch) | 1.504 | 1.066 | 1.776 |
+| freq_tracking | ftrack.lin_err_pct | at most 3 % | 1.527 | 1.417 | 1.552 |
+| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.4 | 121.7 | 224.6 |
+| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1487 | 1149 | 1980 |
+| duty_linearity | duty.lin_err_pct | at most 2 % abs | 0.1164 | 0.08385 | 0.1135 |
+| duty_span_low | duty.min_pct | at most 10 % | 0 | 0 | 0 |
+| duty_span_high | duty.max_pct | at least 90 % | 98.78 | 98.66 | 98.7 |
+| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.1564 | 0.3737 | 0.324 |
+| retrace | retrace.frac_pct | at most 3 % | 1.376 | 1.335 | 1.786 |
+| ea_gain | ea_loop.gain_db | at least 55 dB | 67.86 | 68.12 | 65.42 |
+| ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 80 | 86.66 | 71.96 |
+| supply_current | idd.total_ua | at most 400 uA | 290.2 |  |  |
+| function_typ | macro.freq_khz | 900 to 1100 kHz | 1007 |  |  |
+| function | macro.duty_mid_pct | 40 to 60 % | 49.38 | 50.02 | 50.02 |
+| function_mismatch | macro.duty_mid_pct | 40 to 60 % | 46.19 to 51.88 over 10 samples |  |  |
+| function_mismatch_corners (own row) | macro.duty_mid_pct | 40 to 60 % |  | 46.64 to 53.18 over 10 samples | 46.85 to 52.09 over 10 samples |
+| bias_stability | bias_loop.pm_deg | at least 60 deg | 83.8 | 85.94 | 82.06 |
 | startup | startup.cycles | at least 5 | 9 | 6 | 12 |
-| pwm_low_until_ready | startup.early_pwm | 0 | 0 | 0 | 0 |
-| model_agreement | model.duty_err_pct | at most 1% abs | not built | | |
+| pwm_low_until_ready (own row) | startup.early_pwm | at most 0 | 0 | 0 | 0 |
+| model_agreement | model.duty_err_pct | at most 1 % abs | not built |  |  |
 
-Empty cells are corners at which the specification does not judge the row. Both planted faults were caught in the same run. The drawn sawtooth core, its configuration of kind analog, the model and the faults that come with them are not built yet, and they are listed in signoff/pending.
+Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. All three planted faults were caught in the same run. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 18,406 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.376% at tt, 1.335% at ss_cold and 1.786% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings. The model and the faults that come with it are not built yet, and they are listed in signoff/pending.
+
+The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, and the rows at the crossings in doc/crossings.rst. The layout is shown in doc/sawtooth_layout.png.
 
 ## Ports
 
