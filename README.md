@@ -45,7 +45,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit f690
 
 Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. All three planted faults were caught in the same run. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 18,406 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.376% at tt, 1.335% at ss_cold and 1.786% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings. The model and the faults that come with it are not built yet, and they are listed in signoff/pending.
 
-The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, and the rows at the crossings in doc/crossings.rst. The layout is shown in doc/sawtooth_layout.png.
+The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, and the rows at the crossings in doc/crossings.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
 
 ## Ports
 
