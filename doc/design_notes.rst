@@ -88,7 +88,7 @@ At ff, 125 C, 1.62 V the mid-window duty was 57.5% before mismatch. The temperat
 Duty spread at the fast corner
 ------------------------------
 
-Over ten mismatch samples, the mid-window duty spanned 50.5 to 62.8% at ff_hot. The matched devices of the bias bank's IB2 and IREF mirrors were lengthened to L = 8, the vtoi pass device and its copy were made 8/8, OTA1's input pair 16/1, and R0 was lengthened to 34 um to centre the duty. The ten samples then span 48.2 to 52.4% at ff_hot, 47.6 to 54.2% at ss_cold and 47.5 to 52.4% at tt, with the schematic core (``signoff sim`` of the macro bench with ten samples at each corner). With the drawn core extracted and the delay compensation of IB2, sigma over 100 samples is 1.8 to 2.1% at every corner and crossing, and the widest sample lies 4% inside the limits (doc/mismatch.rst).
+Over ten mismatch samples, the mid-window duty spanned 50.5 to 62.8% at ff_hot. The matched devices of the bias bank's IB2 and IREF mirrors were lengthened to L = 8, the vtoi pass device and its copy were made 8/8, OTA1's input pair 16/1, and R0 was lengthened to 34 um to centre the duty. The ten samples then span 48.2 to 52.4% at ff_hot, 47.6 to 54.2% at ss_cold and 47.5 to 52.4% at tt, with the schematic core (``signoff sim`` of the macro bench with ten samples at each corner). With the drawn core extracted and the delay compensation of IB2, sigma over 100 samples is 1.8 to 2.1% at every corner and crossing, and the widest sample, 56.33% at ff_hot_high, lies 3.67% inside the limits (doc/mismatch.rst).
 
 Comparator pair kicked ea_out at reset
 --------------------------------------

@@ -99,4 +99,4 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | measure/ | measurement code that the benches' post steps run |
 | signoff/ | configuration, the specification's limits (a copy of the locked file) and the pending list |
 | tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review, the design notes, the records of mismatch and crossings that `make mismatch` and `make crossings` write, and the layout plot |
+| doc/ | the design review, the design notes, the records of mismatch and crossings that `make mismatch` and `make crossings` write, and the description and plot of the layout |
