@@ -40,12 +40,21 @@ def spread(values):
 
 
 def table(header, rows):
-    lines = [" | ".join(header)] + [" | ".join(row) for row in rows]
-    widths = [max(len(cells.split(" | ")[k]) for cells in lines) for k in range(len(header))]
+    lines = [header, *rows]
+    widths = [max(len(line[k]) for line in lines) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    body = ["  ".join(cell.ljust(width) for cell, width in zip(line.split(" | "), widths)).rstrip()
-            for line in lines]
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
     return "\n".join([rule, body[0], rule, *body[1:], rule])
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        text = f"{spec['min']:g} to {spec['max']:g}"
+    elif "min" in spec:
+        text = f"at least {spec['min']:g}"
+    else:
+        text = f"at most {spec['max']:g}"
+    return f"{text} {spec.get('unit', '')}".strip()
 
 
 def mismatch(run_line, folders):
@@ -102,11 +111,6 @@ def crossings(run_line, folder, benches):
         bench = spec["figure"].split(".")[0]
         if bench not in benches or spec.get("corners") == ["tt"]:
             continue
-        limit = " to ".join(f"{spec[key]:g}" for key in ("min", "max") if key in spec)
-        if "min" in spec and "max" not in spec:
-            limit = f"at least {spec['min']:g}"
-        if "max" in spec and "min" not in spec:
-            limit = f"at most {spec['max']:g}"
         cells = []
         for corner in corners:
             value = figures.get((spec["figure"], corner))
@@ -115,7 +119,7 @@ def crossings(run_line, folder, benches):
                 continue
             met = spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
             cells.append(f"{value:.4g}" + ("" if met else " (missed)"))
-        rows.append([spec["name"], spec["figure"], f"{limit} {spec.get('unit', '')}".strip(), *cells])
+        rows.append([spec["name"], spec["figure"], limit_text(spec), *cells])
 
     text = ["Crossings of the corners", "========================", "",
             f"Written by measure/records.py from {run_line}. Each crossing takes the slow or fast "
