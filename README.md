@@ -17,7 +17,7 @@ The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit f6908bf with an empty HOME, which took 7 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The verdicts of that run were SIGNOFF PASS for signoff/sawtooth.toml and signoff/crossing.toml and SIGNOFF OPEN for signoff/pwm_mod.toml, with only the items of signoff/pending open.
+The figures below come from one run of `.ci/run` on a fresh clone of commit a91746d with an empty HOME, which took 7 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The verdicts of that run were SIGNOFF PASS for signoff/sawtooth.toml and signoff/crossing.toml and SIGNOFF OPEN for signoff/pwm_mod.toml, with only the items of signoff/pending open.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
