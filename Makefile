@@ -8,7 +8,7 @@ CORNER ?= tt
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: setup netlist layout layout-png check sim test mismatch crossings clean
+.PHONY: setup netlist layout layout-png check sim test mismatch crossings model plots clean
 
 netlist: $(NETLISTS)
 
@@ -65,6 +65,16 @@ crossings: netlist layout
 		--out build/crossings > build/crossings.log 2>&1
 	python3 -m measure.records crossings "\`make crossings\` at $(RUN)" build/crossings \
 		$(CROSSING_BENCHES) > build/crossings.rst && mv build/crossings.rst doc/
+
+# the model's parameters at every corner, and its records over the whole control and setting ranges
+model: netlist layout
+	-signoff sim signoff/pwm_mod.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model \
+		> build/model.log 2>&1
+	python3 -m model.records "\`make model\` at $(RUN)" build/model > build/model.rst && mv build/model.rst doc/
+
+# the datasheet's plots, from the run folders of `make check` and `make model`
+plots:
+	python3 doc/plots.py build/signoff/pwm_mod build/model doc
 
 test: setup
 	python3 -m pytest -q tests

@@ -1,12 +1,10 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import loop
+from measure import loop, spice
 from measure.table import MeasurementError, read_complex, report
 
 # name, vin (None for the reference instance, whose vin is vref)
@@ -19,23 +17,8 @@ DIODE = ("sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17
 
 def open_loop_copy(netlist):
     """The vtoi subcircuit with the gate of its amplifier's sense input brought out as a port of its own."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(r"(?ims)^\.subckt\s+vtoi\s+([^\n]*)\n(.*?)^\.ends", text)
-    if not found:
-        raise MeasurementError(f"{netlist}: no subcircuit vtoi")
-    ports, body = found[1].split(), found[2].splitlines()
-
-    inputs = 0
-    for index, line in enumerate(body):
-        words = line.split()
-        if words and words[0][0] in "xXmM" and "fet" in line and words[2].lower() == "sense":
-            words[2] = "sense_loop"
-            body[index] = " ".join(words)
-            inputs += 1
-    if inputs != 1:
-        raise MeasurementError(f"{netlist}: {inputs} transistor gates on sense in vtoi, 1 expected")
-
-    return "\n".join([f".subckt vtoi_open {' '.join(ports)} sense sense_loop", *body, ".ends"])
+    return spice.regated(netlist, "vtoi", "vtoi_open", ["sense", "sense_loop"],
+                                lambda words: "sense_loop" if words[2].lower() == "sense" else None, 1)
 
 
 def deck(folder, header, netlist):
@@ -79,12 +62,7 @@ def main():
     table = folder / "bias_loop.txt"
     table.unlink(missing_ok=True)
 
-    log = folder / "bias_loop.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    failed = [line for line in log.read_text().splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    if done.returncode or failed:
-        raise MeasurementError(f"ngspice failed, see {log}: {failed[:1]}")
+    spice.run(path, folder / "bias_loop.log")
 
     figures = {}
     for name, _ in CASES:

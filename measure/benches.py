@@ -66,14 +66,19 @@ def macro(folder, vdd):
     }
 
 
-def fstab(folder, vdd):
+def fstab_frequencies(folder):
+    """Frequency of each supply and temperature run, keyed by the supply and temperature as written."""
     frequencies = {}
     for level in ("1.8", "1.62", "1.98"):
         for temperature in ("27", "-40", "125"):
             data = read_table(folder / f"fstab_{level}_{temperature}.txt", ["v(clk)"])
             frequencies[level, temperature] = waveform.frequency(
                 data["time"], data["v(clk)"], float(level) / 2, BIAS_UP, cycles=3)
+    return frequencies
 
+
+def fstab(folder, vdd):
+    frequencies = fstab_frequencies(folder)
     reference = frequencies["1.8", "27"]
     deviation = {key: 100 * abs(value / reference - 1) for key, value in frequencies.items()}
     return {
@@ -83,7 +88,8 @@ def fstab(folder, vdd):
     }
 
 
-def ftrack(folder, vdd):
+def ftrack_points(folder, vdd):
+    """Mean IB3 and frequency of each frequency-setting run, over its whole cycles after the bias is up."""
     files = sorted(folder.glob("ftrack_*.txt"))
     if len(files) < 5:
         raise MeasurementError(f"{len(files)} frequency-setting runs found, 5 needed")
@@ -99,7 +105,11 @@ def ftrack(folder, vdd):
         cycles = len(rises) - 1
         frequencies.append(waveform.frequency(time, clk, vdd / 2, BIAS_UP, cycles=cycles))
         currents.append(waveform.mean_over_cycles(time, data["i(vib3)"], clk, vdd / 2, BIAS_UP, cycles))
+    return np.array(currents), np.array(frequencies)
 
+
+def ftrack(folder, vdd):
+    currents, frequencies = ftrack_points(folder, vdd)
     return {
         "lin_err_pct": fit.worst_deviation(currents, frequencies, relative=True),
         "f_low_khz": min(frequencies) / 1e3,
@@ -136,8 +146,8 @@ def duty(folder, vdd):
     }
 
 
-def cycle_shift(clean, rippled, period):
-    """Largest duty change of a rippled cycle against the clean cycle that starts nearest to it."""
+def cycle_shifts(clean, rippled, period):
+    """Duty change of each rippled cycle against the clean cycle that starts nearest to it."""
     (clean_starts, clean_duties), (starts, duties) = clean, rippled
     if len(clean_starts) == 0 or len(starts) == 0:
         raise MeasurementError("no whole cycles to compare")
@@ -147,10 +157,17 @@ def cycle_shift(clean, rippled, period):
         if abs(clean_starts[nearest] - begin) > period / 2:
             raise MeasurementError(f"no clean cycle near the rippled cycle at {begin:.4g} s")
         shifts.append(value - clean_duties[nearest])
-    return fit.worst(shifts)
+    return np.array(shifts)
 
 
-def ripple(folder, vdd):
+def cycle_shift(clean, rippled, period):
+    """Largest duty change of a rippled cycle against the clean cycle that starts nearest to it."""
+    return fit.worst(cycle_shifts(clean, rippled, period))
+
+
+def ripple_cycles(folder, vdd):
+    """Start and duty change of every judged rippled cycle, for each ripple phase, with the clean
+    run's control windows."""
     names = ["v(pwm)", "v(clk)", "v(ea_inp)"]
     clean = read_table(folder / "ripple_clean.txt", names)
     windows = level_windows(clean["time"], clean["v(ea_inp)"], 1e-6)
@@ -158,19 +175,26 @@ def ripple(folder, vdd):
         raise MeasurementError(f"{len(windows)} control levels found in the clean run, 3 expected")
     period = 1 / waveform.frequency(clean["time"], clean["v(clk)"], vdd / 2, SETTLE, cycles=3)
 
-    figures, shifts = {}, []
+    cycles = {}
     for phase in ("0", "90", "180", "270"):
         rippled = read_table(folder / f"ripple_{phase}.txt", names)
+        starts, shifts = [], []
         for begin, end, _ in windows:
             # clean cycles are taken one period wider, so that an edge moved across the
             # start of the span still finds its clean neighbour
             span = (begin + SETTLE, end - period / 4)
             wider = (begin + SETTLE - period, end)
-            shifts.append(cycle_shift(
-                waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *wider),
-                waveform.duty_cycles(rippled["time"], rippled["v(pwm)"], vdd / 2, *span),
-                period))
-    figures["duty_shift_pct"] = abs(fit.worst(shifts))
+            judged = waveform.duty_cycles(rippled["time"], rippled["v(pwm)"], vdd / 2, *span)
+            shifts.append(cycle_shifts(waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *wider),
+                                       judged, period))
+            starts.append(judged[0])
+        cycles[phase] = (np.concatenate(starts), np.concatenate(shifts))
+    return cycles, windows
+
+
+def ripple(folder, vdd):
+    cycles, windows = ripple_cycles(folder, vdd)
+    figures = {"duty_shift_pct": abs(fit.worst(np.concatenate([shifts for _, shifts in cycles.values()])))}
 
     nodes = {"vh_ripple_mv": "v(xmacro.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
              "ea_out_ripple_mv": "v(ea_out)"}

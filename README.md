@@ -69,7 +69,9 @@ The tests of the measurement code:
 
     make test
 
-`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, 17 minutes with eight jobs) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst.
+`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, 17 minutes with eight jobs) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst. `make model` runs the model bench at the three corners and writes the model's records over the whole control and setting ranges into doc/model.rst. `make plots` draws the datasheet's plots from the run folders of `make check` and `make model`.
+
+The macro holds no synthesised logic, so there is no logic bench and no place-and-route flow to run.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures and the parts not built yet.
 
@@ -84,7 +86,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | netgen | LVS of the core, through signoff |
 | KLayout's Python module | the layout plot, `make layout-png` only |
 | sky130A under $PDK_ROOT | device models |
-| python3 with numpy and pytest | measurement code and its tests |
+| python3 with numpy and pytest | measurement code, the model and their tests |
+| matplotlib | the datasheet's plots, `make plots` only |
 | GNU make | the build |
 
 ## Files
@@ -95,8 +98,11 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | spice/sawtooth.spice, spice/pwm_mod.spice | the levels above the leaf cells, hand-written |
 | layout/sawtooth.tcl | the sawtooth core drawn in Magic, a hand-written script of placements and routes |
 | layout/render.py | the plot of the layout, doc/sawtooth_layout.png, made by `make layout-png` |
-| benches/ | ngspice decks and the bias loop's command bench |
+| benches/ | ngspice decks, and the command benches of the bias loop and the model |
+| benches/model/ | the deck bodies from which the model bench writes its block runs |
 | measure/ | measurement code that the benches' post steps run |
+| model/ | the Python model of frequency and duty, and its records |
 | signoff/ | configuration, the specification's limits (a copy of the locked file) and the pending list |
 | tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review, the design notes, the records of mismatch and crossings that `make mismatch` and `make crossings` write, and the description and plot of the layout |
+| doc/datasheet.rst | the datasheet, with its plots and their generator doc/plots.py |
+| doc/ | the design review, the design notes, the records that `make mismatch`, `make crossings` and `make model` write, and the description and plot of the layout |
