@@ -172,12 +172,15 @@ def main():
     predicted = pwm.duty(parameters, controls)
 
     # jitter estimate from the input-referred noise of the comparator and of OTA1, over the ramp's slope
-    simulate(folder, "comparator_noise", "error amplifier and comparator noise at the decision",
-             ["bias.spice", "held.spice", "comparator_noise.spice"], held)
+    log = simulate(folder, "comparator_noise", "error amplifier and comparator noise at the decision",
+                   ["bias.spice", "held.spice", "comparator_noise.spice"], held)
+    blocks.check_level(log, "v(ea_out)", float(np.interp(0.50, CONTROL_POINTS, ea["levels"])), 1e-3)
     comparator_noise, _ = noise_table(folder, "comparator_noise")
     netlist = ROOT / "build" / "netlist" / "schmitt.spice"
     log = simulate(folder, "schmitt_noise", "OTA1 noise at the ramp's top", ["bias.spice", "schmitt_noise.spice"],
                    {**held, "window": saw["window"]}, extra=schmitt_held(netlist) + "\n" + pedestal())
+    blocks.check_level(log, "v(v0)", saw["v0"], 10e-3)
+    blocks.check_level(log, "v(threshold)", saw["vh"], 10e-3)
     schmitt_noise, gain = noise_table(folder, "schmitt_noise")
     resistors = blocks.resistor_noise(log, {
         "r2": r"r\.xschmitt\.xr\d+\.\w+",

@@ -129,3 +129,13 @@ Frequency tracking of the drawn core
 ------------------------------------
 
 With the core extracted, ftrack.lin_err_pct rose from 1.52% to 3.16% at tt and 3.42% at ff_hot, against 3% allowed. A fit of 1/f against 1/IB3 gives the fixed time in each period, 15 ns with the schematic core and 36 ns with the extracted core at tt. In a run of the ftrack deck by hand at the highest setting, with signoff's .spiceinit, OTA1 took 27 ns instead of 10 ns to trip after the ramp passed VH, because its stage and mirror nodes carry about 25 fF of wiring each and every finger of the drawn pair has its own diffusion, and the clock stayed high 12 ns instead of 7 ns. A fixed time bends f against IB3, since the charge IB3·t is lost from each period. Twice and three times OTA1's bias current gave 2.39% and 2.09% at tt in such runs, the latter for about 64 uA more supply current. The bias bank now takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks by 0.31 IB3·R2 and the fixed time is cancelled in part. With the extracted core, lin_err_pct is 1.53% at tt, 1.42% at ss_cold and 1.55% at ff_hot (``signoff sim`` of the rows at the three corners). A larger copy, IFS/4, left 0.23% at tt and 0.27% at ff_hot but 3.74% at ss_cold in runs by hand, where f bends the other way through the middle of the range. The same change brought ripple_duty at ss_cold from 0.504% to 0.374%.
+
+Model against the transistors at ss_cold
+----------------------------------------
+
+The first model bench missed model_agreement's 1% at ss_cold with 2.73%, though the row is judged at tt alone. It took the sawtooth's parameters from the three cycles after 6 us, while v0 and the window were still settling from power-up. Measured in a transient of the whole macro with its ramp and threshold saved, v0 rose from 239.5 to 246.2 mV and the window from 491.7 to 506.8 mV between 6 and 9.4 us, and the trip delay fell from 72 to 30 ns. The sawtooth runs of the model bench now start their cycles at 12 us, and the worst duty difference at ss_cold is 0.085%.
+
+Operating point of OTA1's noise run
+-----------------------------------
+
+In the first noise run of OTA1, R0 and the v0 decoupling were taken from the sawtooth level with their vss node unconnected at the top of the deck, so v0 sat at 1.31 V and VH at 1.59 V, and OTA1 was biased far from the point that it sees. The pedestal is now placed in a subcircuit of its own with vss on ground, and the bench fails unless v0 and VH at the noise operating point lie within 10 mV of the sawtooth run's, and ea_out in the comparator's noise run within 1 mV of the follower's. OTA1's input-referred noise at tt went from 127 to 251 uV rms with the fix.

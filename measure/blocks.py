@@ -144,6 +144,26 @@ def input_noise(frequency, output, input_referred, low):
     return float(np.sqrt(power) / gain), float(gain)
 
 
+def printed(log, name):
+    """The one value that ngspice's print wrote for a vector; none, several or a garbled one is an error."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} values of {name} printed, 1 expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"unreadable value {found[0]} of {name}") from None
+
+
+def check_level(log, name, expected, tolerance):
+    """A printed operating point that must lie within tolerance of the level that the block sees."""
+    value = printed(log, name)
+    if abs(value - expected) > tolerance:
+        raise MeasurementError(f"{name} is {value:.4g} V at the noise operating point, "
+                               f"{expected:.4g} V expected")
+    return value
+
+
 TOTAL = re.compile(r"^\s*onoise_total_(r\.\S+?)_thermal\s*=\s*(\S+)\s*$", re.M)
 
 

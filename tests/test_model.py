@@ -131,6 +131,17 @@ onoise_total = 1.0e-04
 """
 
 
+def test_printed_level_is_read_and_held_to_its_tolerance():
+    log = "v(v0) = 2.587e-01\nv(threshold) = 1.594e+00\nv(x) = nan-ish\n"
+    assert blocks.check_level(log, "v(v0)", 0.26, 10e-3) == pytest.approx(0.2587)
+    with pytest.raises(MeasurementError, match="expected"):
+        blocks.check_level(log, "v(threshold)", 0.748, 10e-3)
+    with pytest.raises(MeasurementError, match="0 values"):
+        blocks.printed(log, "v(ramp)")
+    with pytest.raises(MeasurementError, match="unreadable"):
+        blocks.printed(log, "v(x)")
+
+
 def test_resistor_noise_adds_in_power():
     found = blocks.resistor_noise(LOG, {"r2": r"r\.xschmitt\.xr\d+\.\w+"})
     assert found["r2"] == pytest.approx(5e-6)
