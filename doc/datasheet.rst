@@ -1,0 +1,435 @@
+pwm_mod datasheet
+=================
+
+Design
+------
+
+pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power-management chip. It turns the control voltage of the converter's loop into a pulse train whose duty cycle follows that voltage linearly, with a frequency and duty that hold against the 1.8 V rail and its ripple. The macro is the OTA-R sawtooth modulator of "A Pulse Width Modulation Circuit using CMOS OTA" (section II), carried from its 0.35 um, ±5 V origin to the 1.8 V devices of the sky130A kit. Every block is transistors of the kit, simulated in ngspice.
+
+.. code-block:: text
+
+    vref ─► vtoi ─ iref ─┐
+    vfs ──► vtoi ─ ifs ──┤
+                         ▼
+               bias_bank ─── ib3 ─► integrator ──┬── ramp ──► schmitt ──► clk
+               (window        ib2 ─► schmitt     │   C ═╪═ reset nfet ◄── hold
+                correction,                      │      └── v0 ── R0, decoupling
+                bias_ok)                         ▼ ramp
+    ea_inp, ea_inn ─► error_amp ─ ea_out ─► pwm_comp ─► pwm
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - contents
+     - simulated from
+   * - vtoi (two)
+     - forces vref or vfs across an on-chip res_high_po and copies the current (IREF, IFS)
+     - schematic
+   * - bias_bank
+     - mirrors IB2, IB3 and every tail, the window's temperature correction, the IFS/8 copy taken out of IB2, bias_ok
+     - schematic
+   * - sawtooth
+     - OTA3 integrator on a 5 pF cap_mim_m3_1 ramp capacitor (5.4 pF at tt with its fringe and loads, as the model bench measures it), the plate-to-plate reset switch with its hold, the Schmitt trigger of OTA1, OTA2 and R2, and the pedestal R0 with its decoupling
+     - extracted layout
+   * - error_amp
+     - two-stage Miller OTA, used as a follower in every bench
+     - schematic
+   * - pwm_comp
+     - OTA comparator with a gain stage and the output gate that holds pwm low during reset and until bias_ok
+     - schematic
+
+Operation
+---------
+
+The integrator charges the ramp capacitor C with IB3, which vfs sets. C sits between the ramp and the pedestal v0, about 0.25 V, so that every input and output stays off the bottom rail. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across C and holds it for a minimum time, and the ramp restarts from v0 with a step of a few millivolts. The period is
+
+    T = C·(IB2·R2 − restart)/IB3 + trip delay + reset,
+
+so f ≈ IB3/(C·R2·IB2) follows IB3 linearly. The window IB2·R2 is a resistor ratio times vref, and the bias bank takes from IB2 a current that rises with temperature, so that IB2·R2 falls at the rate IB3 = vfs/RFS falls. The frequency then holds over temperature without a trim. A copy of IFS/8 is also taken out of IB2, which shrinks the window as IB3 rises and cancels part of the fixed trip delay and reset in each period.
+
+pwm is high while the ramp is below ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - nominal
+   * - vdd, vss
+     - supply
+     - 1.8 V (1.62 to 1.98 V)
+   * - vref
+     - in
+     - 0.60 V, sets IREF = 10 uA
+   * - vfs
+     - in
+     - 0.40 V for 1 MHz at tt, 0.06 to 0.60 V
+   * - ea_inp, ea_inn
+     - in
+     - 0.25 to 0.75 V
+   * - ea_out
+     - out
+     - 0.25 to 0.75 V, compensation node
+   * - pwm
+     - out
+     - CMOS, high while the ramp is below ea_out
+   * - clk
+     - out
+     - CMOS, high while the reset switch is on
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - −40 to 125 C
+   * - process corners judged
+     - tt at 1.8 V, 27 C; ss at 1.62 V, −40 C, resistors and capacitors high (ss_cold); ff at 1.98 V, 125 C, resistors and capacitors low (ff_hot)
+   * - source impedance of vref, vfs and ea_inp in every bench
+     - 1 kohm
+   * - load on pwm and clk in every bench
+     - an inverter of the kit (1/0.15 nfet, 2/0.15 pfet) with 20 fF of wire
+
+Electrical characteristics
+--------------------------
+
+Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 3c8ebb3 with an empty HOME, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - row
+     - limit
+     - worst
+     - at
+   * - frequency over supply and temperature, against 1.8 V, 27 C
+     - freq_supply_temp
+     - at most ±5%
+     - 2.13%
+     - ff_hot
+   * - frequency over temperature at 1.8 V (stretch)
+     - freq_temp_stretch
+     - at most ±2%
+     - 1.78%
+     - ff_hot
+   * - frequency against IB3, worst from the line
+     - freq_tracking
+     - at most 3%
+     - 1.55%
+     - ff_hot
+   * - lowest frequency of the setting range
+     - freq_tracking_low
+     - at most 250 kHz
+     - 224.6 kHz
+     - ff_hot
+   * - highest frequency of the setting range
+     - freq_tracking_high
+     - at least 1000 kHz
+     - 1149 kHz
+     - ss_cold
+   * - duty against control, worst from the line
+     - duty_linearity
+     - at most 2% abs
+     - 0.116%
+     - tt
+   * - lowest duty over the control range
+     - duty_span_low
+     - at most 10%
+     - 0%
+     - every corner
+   * - highest duty over the control range
+     - duty_span_high
+     - at least 90%
+     - 98.66%
+     - ss_cold
+   * - duty shift from 50 mVpp at 20 MHz on vdd, cycle by cycle
+     - ripple_duty
+     - at most 0.5% abs
+     - 0.374%
+     - ss_cold
+   * - retrace share of the period
+     - retrace
+     - at most 3%
+     - 1.79%
+     - ff_hot
+   * - error amplifier gain as a loaded follower
+     - ea_gain
+     - at least 55 dB
+     - 65.42 dB
+     - ff_hot
+   * - error amplifier phase margin as a loaded follower
+     - ea_phase_margin
+     - at least 60°
+     - 71.96°
+     - ff_hot
+   * - supply current
+     - supply_current
+     - at most 400 uA at tt
+     - 290.2 uA
+     - tt
+   * - frequency at the nominal setting
+     - function_typ
+     - 900 to 1100 kHz at tt
+     - 1007 kHz
+     - tt
+   * - duty at mid-window
+     - function
+     - 40 to 60%
+     - 49.38%
+     - tt
+   * - duty at mid-window, ten mismatch samples
+     - function_mismatch
+     - 40 to 60% at tt
+     - 46.19 to 51.88%
+     - tt
+   * - vtoi loop phase margin
+     - bias_stability
+     - at least 60°
+     - 82.06°
+     - ff_hot
+   * - full ramp cycles in the 10 us from 20 us after power-up, fewest of three orders
+     - startup
+     - at least 5
+     - 6
+     - ss_cold
+   * - model against the transistors, worst of five control points
+     - model_agreement
+     - at most 1% abs at tt
+     - 0.194%
+     - tt
+
+The project's own rows are held in the same run: pwm never went high before bias_ok or before vfs was up in any of four power-up orders (pwm_low_until_ready), the duty at mid-window stayed within 46.64 to 53.18% over ten mismatch samples at each of ss_cold and ff_hot (function_mismatch_corners), and the model agreed with the transistors within 0.085% at ss_cold and 0.77% at ff_hot (model_agreement_corners, at most 1% abs). The stretch row jitter_estimate prints the jitter estimate at each corner, because signoff's goals check cannot look up the locked goal on model.jitter_ps, as signoff/pending records. All four planted faults were caught: an error amplifier without its Miller capacitor (ea_phase_margin), a bias_ok that ignores IFS (pwm_low_until_ready), swapped comparator inputs in the top level (model_agreement), and a crossed OTA1 input pair in the layout (LVS of signoff/sawtooth.toml).
+
+Model
+-----
+
+The model (model/pwm.py) gives the period and the duty from the block parameters with the equations of the operation section. The duty at a control voltage u on the follower's input is
+
+    ea_out = A/(1 + A)·(u + offset of the error amplifier)
+
+    high time = (ea_out + comparator offset − v0 − restart)·C/IB3 + comparator delay − pwm enable delay
+
+divided by T and capped at one less the reset's share. The model bench (benches/model.py) measures every parameter at its corner from block simulations through signoff's header and netlist, with the sawtooth core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation
+   * - C, IB2·R2, v0, restart step, reset, trip delay
+     - the sawtooth with its bias and the comparator as the ramp's load, at vfs = 0.40 V, and its trip delay again at 0.07 and 0.60 V
+   * - IB2 and IB3 over vfs = 0.06 to 0.60 V
+     - the vtoi pair and bias bank, with their outputs held at the levels that the sawtooth gives them
+   * - error amplifier gain and offset
+     - the error amplifier as a follower loaded by the comparator, dc sweep
+   * - comparator offset, delay and pwm enable delay
+     - the comparator alone, a dc sweep of its ramp input for the offset, and a transient with a ramp and clk of the sawtooth's measured slope and timing for the delays, at each of the five levels of ea_out
+
+The same bench runs the whole macro on transistors at the control points 0.30, 0.40, 0.50, 0.60 and 0.70 V and compares the duty. The figures below come from ``make model`` at 3c8ebb3, whose records are in doc/model.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst duty difference at five points (% abs)
+     - 0.194
+     - 0.085
+     - 0.770
+   * - model frequency at the nominal setting (kHz)
+     - 1005.6
+     - 766.5
+     - 1340.4
+   * - transistors' frequency (kHz)
+     - 1007.6
+     - 767.9
+     - 1346.7
+
+The largest difference, 0.77% at ff_hot, lies at the 0.30 V point, where ea_out is only 29 mV above v0. There the ramp crosses ea_out about 45 ns after the release and 2.5 ns earlier than the straight line predicts that the model fits between a fifth and four fifths of the window, because the ramp's first part bends above that line. pwm also rises 1 to 3 ns after the release, against 0.4 ns in the comparator's own run. Both were read from a transient of the whole macro at ff_hot with the ramp and ea_out saved, run by hand from the model bench's macro deck.
+
+.. image:: duty_transfer.png
+
+The duty transfer at three corners, the model's 101 points against the transistors' points of the duty bench. This plot and the four below are drawn by doc/plots.py (``make plots``) from the run folders of the fresh-clone run of 3c8ebb3 and of ``make model`` at 3c8ebb3.
+
+.. image:: frequency_setting.png
+
+f against IB3 at three corners, the model over the bias sweep against the transistors' points of the ftrack bench, from the same runs. At every setting and corner the model's frequency lies within 1.0% of the transistors'. At ss_cold the transistors' IB3 at the two highest settings is up to 1.9% below the bias sweep's, which holds the ib3 node at its level of the nominal setting, so those points sit to the left of the model's line. Fitted at the nine settings of the ftrack bench, the model's worst distance from the line is 1.8 to 2.0%, against 1.4 to 1.6% on transistors.
+
+Frequency over temperature
+--------------------------
+
+.. image:: frequency_temperature.png
+
+The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of 3c8ebb3.
+
+Supply ripple
+-------------
+
+.. image:: ripple_cycles.png
+
+The duty change of each judged cycle at tt with 50 mVpp at 20 MHz on vdd, at four ripple phases and three control levels, against the clean cycle that starts nearest to it, from the ripple bench of the fresh-clone run of 3c8ebb3. The dashed lines are the row's limit.
+
+Start-up
+--------
+
+.. image:: startup.png
+
+Power-up at tt with vdd, vref and vfs ramped together in 10 us, from the startup bench of the fresh-clone run of 3c8ebb3. pwm stays low until bias_ok rises, 10.5 us after the start, and the first pulse begins with the first ramp as the reset is released.
+
+Mismatch
+--------
+
+``make mismatch`` at 9d76520 ran 100 fixed-seed mismatch samples of the macro bench at each corner and at three crossings, with the sawtooth core extracted. The record is in doc/mismatch.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f mean (kHz)
+     - f sigma (kHz)
+     - D mean (%)
+     - D sigma (%)
+     - D min to max (%)
+   * - tt
+     - 1007.3
+     - 34.0
+     - 49.65
+     - 1.90
+     - 43.97 to 54.25
+   * - ss_cold
+     - 766.6
+     - 30.8
+     - 50.34
+     - 2.14
+     - 44.43 to 55.81
+   * - ff_hot
+     - 1345.9
+     - 40.1
+     - 50.30
+     - 1.82
+     - 44.67 to 54.54
+
+Every sample oscillated, and every duty lay within 40 to 60%. The sigma of the duty at mid-window is 1.8 to 2.1% at every corner and crossing, above the 1.7% that the architecture planned.
+
+Crossings
+---------
+
+``make crossings`` at 046e7c4 ran the macro, retrace, ea_loop, bias_loop and ripple benches at three crossings of the specification's ranges, each at 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - temperature
+     - resistors and capacitors
+   * - ss_cold_low
+     - ss
+     - −40 C
+     - low
+   * - ff_hot_high
+     - ff
+     - 125 C
+     - high
+   * - ss_hot_high
+     - ss
+     - 125 C
+     - high
+
+Every row was met at each, as recorded in doc/crossings.rst. signoff/crossing.toml holds the row no_lockup, ten mismatch samples at each crossing, in every CI run.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the jitter is an estimate from .noise. The falling edge of pwm is placed by two decisions: the trip of OTA1 at the ramp's top, which sets when the next ramp starts, and the comparator's decision against ea_out. The model bench biases each at its own operating point, integrates its output noise from 1 kHz to 10 GHz and refers it to the input by the low-frequency gain, and divides the root sum of squares by the ramp's slope. The comparator is run with the error amplifier ahead of it as a follower at mid-window. OTA1 is run from the Schmitt trigger's schematic netlist with IB2 held in R2 as during the ramp, because the extracted core cannot be opened at its steering pair. The bench's own source resistors are noiseless. The noise of IB3 integrated on C and the supply's noise are not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, from ``make model`` at 3c8ebb3
+     - tt
+     - ss_cold
+     - ff_hot
+   * - comparator with the error amplifier, input-referred (uV rms)
+     - 73.0
+     - 61.8
+     - 97.3
+   * - OTA1 at the ramp's top, input-referred (uV rms)
+     - 250.9
+     - 307.0
+     - 237.7
+   * - ramp slope (V/us)
+     - 0.508
+     - 0.401
+     - 0.639
+   * - rms jitter of pwm's falling edge, estimate (ps)
+     - 515
+     - 781
+     - 402
+
+OTA1 dominates. Of its input-referred noise, the thermal noise of R2 gives 38 to 47 uV and that of the vtoi resistors 25 to 44 uV over the three corners, so the check that R2, R0 and the vtoi resistors make noise in .noise was met in each run. R0 gives under 1 uV, because v0 moves both of OTA1's inputs.
+
+Layout
+------
+
+.. image:: sawtooth_layout.png
+
+The sawtooth core is drawn in Magic by layout/sawtooth.tcl. In the fresh-clone run of 3c8ebb3, signoff/sawtooth.toml found no DRC error, LVS matched, and the area was 18,406 um². The floorplan, the matching and the extracted capacitance against the budgets are described in doc/sawtooth_layout.rst.
+
+Porting from the origin
+-----------------------
+
+The origin is the circuit of "A Pulse Width Modulation Circuit using CMOS OTA" (sections II and III, Table 1): ±5 V and 0.35 um, every OTA of 30/1.2 nfets and 60/1.2 pfets, a 3 V sawtooth at 40 kHz from C = 0.6 nF and R2 = 6.8 kohm, with IB2 and IB3 of about 220 and 72 uA set by bias resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - origin
+     - here
+     - why
+   * - window ±IB2·R2 around VR, T = 2·C·R2·IB2/IB3
+     - window from v0 to v0 + IB2·R2, T = C·R2·IB2/IB3
+     - a 1.8 V rail leaves no room for a window of twice IB2·R2
+   * - ramp around a reference VR between the ±5 V rails
+     - ramp from a pedestal v0 about 0.25 V above vss, made by the bias currents in R0 with MIM decoupling
+     - a pfet_01v8_lvt pair over an nfet load leaves saturation below about 0.25 V at ff, 125 C, so no input may go lower
+   * - switch S discharges C to VR − IB2·R2
+     - the switch shorts C plate to plate onto v0, with a half-size dummy, and holds for a minimum time after the ramp passes VL = v0 + IB2·R2/4
+     - the reset charge stays inside C and never moves v0, the ramp restarts at one level whatever the trip delays are, and VL sits far enough above v0 that OTA1 always sees the held ramp below it
+   * - OTA1 output into R1
+     - OTA1 with a second gain stage into an inverter
+     - a five-transistor OTA's output cannot rise above its tail node, which sits below the inverter's threshold at low common mode
+   * - OTA3 driven into saturation by the Schmitt trigger's output
+     - OTA3 as a steered pfet pair with a cascoded tail, driven hard by the Schmitt state
+     - IB3 then flows into the ramp or into v0 at every moment, and the cascode keeps it from moving with the ramp
+   * - error amplifier as an uncompensated OTA
+     - two-stage Miller OTA with an nfet output stage
+     - gain above 55 dB with a stable follower, and an output referred to vss for supply rejection
+   * - comparator output drives the switch directly
+     - OTA comparator with a gain stage and an output gate that holds pwm low while the switch is on and until bias_ok
+     - a stalled or unbiased modulator must never hold the high-side switch on
+   * - R2 and C assumed free of temperature
+     - IB2 drawn as a·IREF less a current that rises with temperature
+     - res_high_po's coefficient would otherwise lose about 6% of the frequency at 125 C
+   * - IB2 independent of IB3
+     - a copy of IFS/8 taken out of IB2
+     - the extracted core's fixed delay of about 36 ns in each period bent f against IB3 beyond 3%
+   * - IB2 and IB3 set by bias resistors
+     - two vtoi cells force vref and vfs across on-chip res_high_po, and a mirror bank with bias_ok distributes the currents
+     - every current then comes from vref, no block has a zero-current state that needs a start-up circuit, and pwm waits for the bias
+   * - 60/1.2 pfets
+     - pfet_01v8_lvt wherever a pfet carries bias or signal
+     - a 10/1 pfet_01v8 needs 1.27 V of VSG at 10 uA at ss, −40 C, which 1.62 V cannot hold

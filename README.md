@@ -17,7 +17,7 @@ The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit a91746d with an empty HOME, which took 7 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The verdicts of that run were SIGNOFF PASS for signoff/sawtooth.toml and signoff/crossing.toml and SIGNOFF OPEN for signoff/pwm_mod.toml, with only the items of signoff/pending open.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 3c8ebb3 with an empty HOME, which took 17 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/sawtooth.toml and signoff/crossing.toml and SIGNOFF OPEN for signoff/pwm_mod.toml, with only the goal of signoff/pending open.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -41,11 +41,15 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit a917
 | bias_stability | bias_loop.pm_deg | at least 60 deg | 83.8 | 85.94 | 82.06 |
 | startup | startup.cycles | at least 5 | 9 | 6 | 12 |
 | pwm_low_until_ready (own row) | startup.early_pwm | at most 0 | 0 | 0 | 0 |
-| model_agreement | model.duty_err_pct | at most 1 % abs | not built |  |  |
+| model_agreement (model) | model.duty_err_pct | at most 1 % abs | 0.194 |  |  |
+| model_agreement_corners (own row, model) | model.duty_err_pct | at most 1 % abs |  | 0.0846 | 0.7697 |
+| jitter_estimate (own stretch row, model, estimate) | model.jitter_ps | none | 514.6 | 781.5 | 401.7 |
 
-Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. All three planted faults were caught in the same run. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 18,406 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.376% at tt, 1.335% at ss_cold and 1.786% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings. The model and the faults that come with it are not built yet, and they are listed in signoff/pending.
+Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. The model printed 1005.6, 766.5 and 1340.4 kHz at the nominal setting, against 1007.6, 767.9 and 1346.7 kHz on transistors. All four planted faults were caught in the same run: the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level (model_agreement, 80.07% at tt) and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 18,406 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.376% at tt, 1.335% at ss_cold and 1.786% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings.
 
-The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, and the rows at the crossings in doc/crossings.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
+The locked goal on model.jitter_ps stays open in signoff/pending, because signoff's goals check looks a goal's figure up among the rows' figures only and reports it as not measured. The own stretch row jitter_estimate prints the same figure in its stead. The jitter is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+doc/datasheet.rst gives the electrical characteristics, the model, the plots and the porting from the original circuit. The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, the rows at the crossings in doc/crossings.rst, and the model's records over the whole control and setting ranges in doc/model.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
 
 ## Ports
 
@@ -73,7 +77,7 @@ The tests of the measurement code:
 
 The macro holds no synthesised logic, so there is no logic bench and no place-and-route flow to run.
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures and the parts not built yet.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures, the parts not built yet, and the items that signoff cannot judge, whose reasons start with 'tool:'.
 
 ## Tools
 
