@@ -3,10 +3,8 @@ import re
 import numpy as np
 
 from measure import fit, waveform
+from measure.benches import BIAS_UP
 from measure.table import MeasurementError
-
-# cycles are taken once the bias is up at the slowest corner
-BIAS_UP = 6e-6
 
 
 def clock_edges(time, clk, vdd, start=BIAS_UP):
