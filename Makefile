@@ -12,8 +12,18 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(CURDIR)/xschem
 
 netlist: $(NETLISTS)
 
-setup:
-	python3 -m pip install --quiet -r requirements.txt
+# Every Python step runs from a virtual environment under build/, because the system's python3
+# may be externally managed and refuse pip.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@mkdir -p build/netlist build/home/.xschem
@@ -41,7 +51,7 @@ doc/sawtooth_layout.png: build/layout/sawtooth.gds layout/render.py
 check: setup netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim: netlist layout
+sim: setup netlist layout
 	signoff sim signoff/pwm_mod.toml $(BENCH) --corner $(CORNER)
 
 # Records too long for CI. A missed row does not stop the record, which lists misses too.
@@ -52,7 +62,7 @@ CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple
 # signoff sim draws samples at the first corner only unless the corners are named
 CROSSINGS := ss_cold_low,ff_hot_high,ss_hot_high
 
-mismatch: netlist layout
+mismatch: setup netlist layout
 	-signoff sim signoff/pwm_mod.toml macro --corner tt,ss_cold,ff_hot --samples $(SAMPLES) -j $(JOBS) \
 		--out build/mismatch/corners > build/mismatch_corners.log 2>&1
 	-signoff sim signoff/crossing.toml macro --corner $(CROSSINGS) --samples $(SAMPLES) -j $(JOBS) \
@@ -60,20 +70,20 @@ mismatch: netlist layout
 	python3 -m measure.records mismatch "\`make mismatch\` with $(SAMPLES) samples at $(RUN)" \
 		build/mismatch/corners build/mismatch/crossings > build/mismatch.rst && mv build/mismatch.rst doc/
 
-crossings: netlist layout
+crossings: setup netlist layout
 	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 		--out build/crossings > build/crossings.log 2>&1
 	python3 -m measure.records crossings "\`make crossings\` at $(RUN)" build/crossings \
 		$(CROSSING_BENCHES) > build/crossings.rst && mv build/crossings.rst doc/
 
 # the model's parameters at every corner, and its records over the whole control and setting ranges
-model: netlist layout
+model: setup netlist layout
 	-signoff sim signoff/pwm_mod.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model \
 		> build/model.log 2>&1
 	python3 -m model.records "\`make model\` at $(RUN)" build/model > build/model.rst && mv build/model.rst doc/
 
 # the datasheet's plots, from the run folders of `make check` and `make model`
-plots:
+plots: setup
 	python3 doc/plots.py build/signoff/pwm_mod build/model doc
 
 test: setup
