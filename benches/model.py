@@ -32,6 +32,9 @@ SLOWEST_HZ_PER_VOLT = 0.77e6 / 0.40
 # follows slower noise
 NOISE_FROM = 1e3
 
+# the resistor in benches/model/ib3_noise.spice that turns IB3's noise into a voltage
+SENSE_OHMS = 1e3
+
 
 def simulate(folder, name, title, parts, params=None, fields=None, extra=""):
     """Write a deck from its bodies in benches/model and run it in the run folder; return its log."""
@@ -92,6 +95,17 @@ def pedestal():
     if not any(line.startswith("xpedestal") for line in lines):
         raise MeasurementError("spice/sawtooth.spice: no pedestal resistor")
     return "\n".join([".subckt pedestal v0 vss", *lines, ".ends", "xr0 v0 0 pedestal"])
+
+
+def integrator_alone():
+    """The integrator's schematic under a name of its own, since the extracted core holds it flat."""
+    netlist = ROOT / "build" / "netlist" / "integrator.spice"
+    if not netlist.exists():
+        raise MeasurementError(f"{netlist} is missing")
+    text, count = re.subn(r"(?im)^\.subckt\s+integrator\b", ".subckt integrator_alone", netlist.read_text())
+    if count != 1:
+        raise MeasurementError(f"{netlist}: {count} integrator subcircuits, 1 expected")
+    return text
 
 
 def noise_table(folder, name):
@@ -171,7 +185,8 @@ def main():
     macro_frequency = waveform.frequency(data["time"], data["v(clk)"], vdd / 2, blocks.BIAS_UP, cycles=10)
     predicted = pwm.duty(parameters, controls)
 
-    # jitter estimate from the input-referred noise of the comparator and of OTA1, over the ramp's slope
+    # jitter estimate from the input-referred noise of the comparator and of OTA1, over the ramp's slope,
+    # and from IB3's noise integrated on C
     log = simulate(folder, "comparator_noise", "error amplifier and comparator noise at the decision",
                    ["bias.spice", "held.spice", "comparator_noise.spice"], held)
     blocks.check_level(log, "v(ea_out)", float(np.interp(0.50, CONTROL_POINTS, ea["levels"])), 1e-3)
@@ -186,7 +201,21 @@ def main():
         "r2": r"r\.xschmitt\.xr\d+\.\w+",
         "r0": r"r\.xr0\.xpedestal\.\w+",
         "vtoi": r"r\.x(reference|frequency)\.xr\d+\.\w+"})
-    jitter = np.hypot(comparator_noise, schmitt_noise) / parameters.slope
+
+    # IB3's noise as the integrator delivers it, integrated on C over the ramp's rise
+    log = simulate(folder, "ib3_noise", "IB3 noise delivered into the ramp", ["bias.spice", "ib3_noise.spice"],
+                   {**held, "window": saw["window"]}, extra=integrator_alone())
+    delivered = blocks.printed(log, "sense_current")
+    if abs(delivered / ib3 - 1) > 0.05:
+        raise MeasurementError(f"the integrator delivers {delivered:.4g} A at the noise operating point, "
+                               f"IB3 is {ib3:.4g} A")
+    data = read_table(folder / "ib3_noise.txt", ["onoise_spectrum"])
+    charge = blocks.charge_noise(data["frequency"], data["onoise_spectrum"] / SENSE_OHMS,
+                                 saw["period"] - saw["reset"], NOISE_FROM)
+
+    contributions = {"comparator": comparator_noise / parameters.slope, "ota1": schmitt_noise / parameters.slope,
+                     "ib3": charge / ib3}
+    jitter = float(np.sqrt(np.sum(np.square(list(contributions.values())))))
 
     figures = {
         "duty_err_pct": float(np.max(np.abs(predicted - measured))),
@@ -207,6 +236,8 @@ def main():
         "comparator_offset_mv": float(np.interp(0.5, ea["levels"], offsets)) * 1e3,
         "comparator_delay_ns": float(np.interp(0.5, ea["levels"], delays)) * 1e9,
         "comparator_noise_uv": comparator_noise * 1e6, "ota1_noise_uv": schmitt_noise * 1e6,
+        "ib3_noise_charge_fc": charge * 1e15,
+        **{f"jitter_{name}_ps": value * 1e12 for name, value in contributions.items()},
         **{f"noise_{group}_uv": value / gain * 1e6 for group, value in resistors.items()},
     })
 

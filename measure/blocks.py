@@ -142,6 +142,36 @@ def input_noise(frequency, output, input_referred, low):
     return float(np.sqrt(power) / gain), float(gain)
 
 
+def charge_noise(frequency, density, duration, low):
+    """rms charge that a current noise of the given one-sided density puts on a capacitor over one
+    charging time: the power density weighted by |sin(pi f T)/(pi f)|^2 and integrated from low up.
+
+    The weight oscillates ever faster above 1/T, so it is taken exactly on a fine grid up to 20/T and
+    by its mean, 1/(2 pi^2 f^2), on the sweep's own points above.
+    """
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    keep = frequency >= low
+    if np.count_nonzero(keep) < 10:
+        raise MeasurementError(f"fewer than ten noise points above {low:.3g} Hz")
+    if np.any(density[keep] <= 0):
+        raise MeasurementError("a noise density is not positive")
+    if not duration > 0:
+        raise MeasurementError(f"charging time {duration:.3g} s is not positive")
+    frequency, power = frequency[keep], density[keep] ** 2
+
+    split = min(20 / duration, frequency[-1])
+    fine = np.linspace(frequency[0], split, int(40 * (split - frequency[0]) * duration) + 2)
+    fine_power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(power)))
+    weight = (np.sin(np.pi * fine * duration) / (np.pi * fine)) ** 2
+    variance = np.trapezoid(fine_power * weight, fine)
+
+    above = frequency >= split
+    if np.count_nonzero(above) > 1:
+        variance += np.trapezoid(power[above] / (2 * np.pi ** 2 * frequency[above] ** 2), frequency[above])
+    return float(np.sqrt(variance))
+
+
 def printed(log, name):
     """The one value that ngspice's print wrote for a vector; none, several or a garbled one is an error."""
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)

@@ -105,7 +105,10 @@ def report(run_line, folder):
         for label, name in (("worst duty difference at five points (% abs)", "duty_err_pct"),
                             ("model frequency (kHz)", "freq_model_khz"),
                             ("transistor frequency (kHz)", "freq_macro_khz"),
-                            ("pwm falling-edge jitter, estimate (ps rms)", "jitter_ps"))]
+                            ("pwm falling-edge jitter, estimate (ps rms)", "jitter_ps"),
+                            ("of which the comparator and error amplifier (ps rms)", "jitter_comparator_ps"),
+                            ("of which OTA1 at the ramp's top (ps rms)", "jitter_ota1_ps"),
+                            ("of which IB3 integrated on C (ps rms)", "jitter_ib3_ps"))]
 
     header = ["", *CORNERS]
     text = ["Model records", "=============", "",

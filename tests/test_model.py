@@ -208,3 +208,29 @@ def test_records_refuse_missing_and_garbled_parameters(tmp_path):
     (tmp_path / "parameters.json").write_text("{ c: 5e-12")
     with pytest.raises(ValueError):
         records.load(tmp_path)
+
+
+def test_charge_noise_of_a_white_current():
+    # white current noise s over a charging time T leaves a charge of s·sqrt(T/2)
+    frequency = np.logspace(0, 10, 201)
+    density = np.full_like(frequency, 1e-12)
+    assert blocks.charge_noise(frequency, density, 1e-6, 1.0) == pytest.approx(1e-12 * np.sqrt(0.5e-6), rel=0.02)
+    assert blocks.charge_noise(frequency, density, 4e-6, 1.0) == pytest.approx(1e-12 * np.sqrt(2e-6), rel=0.02)
+
+
+def test_charge_noise_follows_the_lowest_frequency():
+    # flicker noise s^2·f1/f integrated from f1 weighs more than the white floor it meets at f1
+    frequency = np.logspace(3, 10, 141)
+    white = np.full_like(frequency, 1e-12)
+    flicker = 1e-12 * np.sqrt(np.maximum(1e6 / frequency, 1))
+    assert blocks.charge_noise(frequency, flicker, 1e-6, 1e3) > 1.5 * blocks.charge_noise(frequency, white, 1e-6, 1e3)
+
+
+def test_charge_noise_with_a_zero_density_or_no_time_fails():
+    frequency = np.logspace(3, 10, 141)
+    with pytest.raises(MeasurementError, match="not positive"):
+        blocks.charge_noise(frequency, np.zeros_like(frequency), 1e-6, 1e3)
+    with pytest.raises(MeasurementError, match="not positive"):
+        blocks.charge_noise(frequency, np.ones_like(frequency), 0.0, 1e3)
+    with pytest.raises(MeasurementError, match="fewer than ten"):
+        blocks.charge_noise(frequency[:5], np.ones(5), 1e-6, 1e3)
