@@ -56,6 +56,7 @@ sim: setup netlist layout
 
 # Records too long for CI. A missed row does not stop the record, which lists misses too.
 SAMPLES ?= 100
+RIPPLE_SAMPLES ?= 20
 JOBS ?= 6
 RUN = $(shell git describe --always --dirty)
 CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple
@@ -67,8 +68,12 @@ mismatch: setup netlist layout
 		--out build/mismatch/corners > build/mismatch_corners.log 2>&1
 	-signoff sim signoff/crossing.toml macro --corner $(CROSSINGS) --samples $(SAMPLES) -j $(JOBS) \
 		--out build/mismatch/crossings > build/mismatch_crossings.log 2>&1
-	python3 -m measure.records mismatch "\`make mismatch\` with $(SAMPLES) samples at $(RUN)" \
-		build/mismatch/corners build/mismatch/crossings > build/mismatch.rst && mv build/mismatch.rst doc/
+	-signoff sim signoff/pwm_mod.toml ripple --corner tt,ss_cold,ff_hot --samples $(RIPPLE_SAMPLES) -j $(JOBS) \
+		--out build/mismatch/ripple > build/mismatch_ripple.log 2>&1
+	python3 -m measure.records mismatch \
+		"\`make mismatch\` with $(SAMPLES) samples of the macro and $(RIPPLE_SAMPLES) of the ripple bench at $(RUN)" \
+		build/mismatch/corners build/mismatch/crossings build/mismatch/ripple > build/mismatch.rst \
+		&& mv build/mismatch.rst doc/
 
 crossings: setup netlist layout
 	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \

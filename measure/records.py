@@ -57,13 +57,11 @@ def limit_text(spec):
     return f"{text} {spec.get('unit', '')}".strip()
 
 
-def mismatch(run_line, folders):
-    limits = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
-    low, high = limits["function_mismatch"]["min"], limits["function_mismatch"]["max"]
-
+def macro_spread(folders, low, high):
+    """One row a corner of the mid-window run over its samples, and a note for each stalled or missed seed."""
     rows, notes = [], []
     for folder in folders:
-        for corner, runs in runs_by_corner(Path(folder), "macro").items():
+        for corner, runs in runs_by_corner(folder, "macro").items():
             samples = [(seed, printed_figures(run)) for seed, run in runs if seed is not None]
             frequencies = [figures["freq_khz"] for _, figures in samples if "freq_khz" in figures]
             duties = [figures["duty_mid_pct"] for _, figures in samples if "duty_mid_pct" in figures]
@@ -80,7 +78,40 @@ def mismatch(run_line, folders):
                 listed = ", ".join(f"{seed} ({value:.2f}%)" for seed, value in missed)
                 notes.append(f"At {corner}, the duty at mid-window of seeds {listed} lies outside "
                              f"{low:g} to {high:g}%.")
+    return rows, notes
 
+
+def ripple_spread(folders, limit):
+    """One row a corner of the ripple run over its samples, and a note for each seed over the limit
+    or without a value."""
+    rows, notes = [], []
+    for folder in folders:
+        for corner, runs in runs_by_corner(folder, "ripple").items():
+            samples = [(seed, printed_figures(run)) for seed, run in runs if seed is not None]
+            shifts = [figures["duty_shift_pct"] for _, figures in samples if "duty_shift_pct" in figures]
+            thresholds = [figures["vh_ripple_mv"] for _, figures in samples if "vh_ripple_mv" in figures]
+            pedestals = [figures["v0_ripple_mv"] for _, figures in samples if "v0_ripple_mv" in figures]
+            missing = [seed for seed, figures in samples if "duty_shift_pct" not in figures]
+            over = [(seed, figures["duty_shift_pct"]) for seed, figures in samples
+                    if figures.get("duty_shift_pct", 0) > limit]
+            rows.append([corner, str(len(samples)), *spread(shifts),
+                         f"{max(thresholds):.2f}" if thresholds else "no value",
+                         f"{max(pedestals):.2f}" if pedestals else "no value", str(len(over))])
+            if missing:
+                notes.append(f"At {corner}, seeds {', '.join(map(str, missing))} gave no duty shift.")
+            if over:
+                listed = ", ".join(f"{seed} ({value:.3f}%)" for seed, value in over)
+                notes.append(f"At {corner}, the duty shift of seeds {listed} exceeds {limit:g}%.")
+    return rows, notes
+
+
+def mismatch(run_line, folders):
+    limits = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    low, high = limits["function_mismatch"]["min"], limits["function_mismatch"]["max"]
+    limit = limits["ripple_duty"]["max"]
+    folders = [Path(folder) for folder in folders]
+
+    rows, notes = macro_spread([f for f in folders if (f / "spec" / "macro").is_dir()], low, high)
     header = ["corner", "samples", "f mean", "f sigma", "f min", "f max",
               "D mean", "D sigma", "D min", "D max", "stalled", "D outside"]
     text = ["Mismatch of the whole macro", "===========================", "",
@@ -90,6 +121,17 @@ def mismatch(run_line, folders):
             f"duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above "
             f"{STALLED_KHZ} kHz.", "", table(header, rows), ""]
     text += notes or ["Every seed oscillated, and every duty lies within the row's limits."]
+
+    rows, notes = ripple_spread([f for f in folders if (f / "spec" / "ripple").is_dir()], limit)
+    if rows:
+        header = ["corner", "samples", "shift mean", "shift sigma", "shift min", "shift max",
+                  "VH max", "v0 max", "over limit"]
+        text += ["", "Supply ripple", "-------------", "",
+                 "The ripple bench is run on the same seeds with 50 mVpp at 20 MHz on vdd. The duty shift "
+                 "is the worst cycle's change against the clean run, in % abs, over three control levels "
+                 "and four ripple phases. VH max and v0 max are the largest 20 MHz amplitudes at the "
+                 "threshold and the pedestal over the seeds, in mV.", "", table(header, rows), ""]
+        text += notes or [f"Every seed's duty shift lies within {limit:g}%."]
     return "\n".join(text) + "\n"
 
 
