@@ -73,7 +73,7 @@ The tests of the measurement code:
 
     make test
 
-`.ci/run` does both on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, 17 minutes with eight jobs) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst. `make model` runs the model bench at the three corners and writes the model's records over the whole control and setting ranges into doc/model.rst. `make plots` draws the datasheet's plots from the run folders of `make check` and `make model`.
+`make setup`, which both call, makes a virtual environment under build/venv with the system's python3 and installs requirements.txt into it. Every Python step of the build, the benches' post steps, the command benches and the tests run from it, because a system python3 may be externally managed and refuse pip. `.ci/run` installs make, python3 and its venv module where they are missing, runs both commands on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples at each corner and crossing, 17 minutes with eight jobs) and `make crossings` are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst. `make model` runs the model bench at the three corners and writes the model's records over the whole control and setting ranges into doc/model.rst. `make plots` draws the datasheet's plots from the run folders of `make check` and `make model`.
 
 The macro holds no synthesised logic, so there is no logic bench and no place-and-route flow to run.
 
@@ -90,8 +90,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | netgen | LVS of the core, through signoff |
 | KLayout's Python module | the layout plot, `make layout-png` only |
 | sky130A under $PDK_ROOT | device models |
-| python3 with numpy and pytest | measurement code, the model and their tests |
-| matplotlib | the datasheet's plots, `make plots` only |
+| python3 with its venv module | the build's virtual environment, into which numpy and pytest are installed for the measurement code, the model and their tests |
+| matplotlib | the datasheet's plots, `make plots` only, installed into the same environment |
 | GNU make | the build |
 
 ## Files
