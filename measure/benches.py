@@ -259,8 +259,48 @@ def idd(folder, vdd):
     return {"total_ua": current * 1e6}
 
 
+def supply_edges(data):
+    """Times of bias_ok's rising and falling edges, where it crosses half the supply, with the supply there."""
+    time, supply = data["time"], data["v(vdd)"]
+    margin = data["v(bias_ok)"] - supply / 2
+    edges = {}
+    for edge in ("rise", "fall"):
+        times = waveform.crossings(time, margin, 0.0, edge)
+        edges[edge] = (times, np.interp(times, time, supply))
+    return edges
+
+
+def uvlo(folder, vdd):
+    names = ["v(vdd)", "v(bias_ok)"]
+    clean = read_table(folder / "uvlo_clean.txt", names)
+    turn = clean["time"][np.argmax(clean["v(vdd)"])]
+
+    # thresholds from the clean run
+    edges = supply_edges(clean)
+    (rises, rise_levels), (falls, fall_levels) = edges["rise"], edges["fall"]
+    if not np.any(rises < turn):
+        raise MeasurementError("bias_ok did not rise while the supply ramped up")
+    if not np.any(falls > turn):
+        raise MeasurementError("bias_ok did not fall while the supply ramped down")
+    rise = rise_levels[rises < turn][0]
+    fall = fall_levels[falls > turn][-1]
+
+    # edges beyond one each way in the rippled run
+    edges = supply_edges(read_table(folder / "uvlo_ripple.txt", names))
+    rippled_rises, rippled_falls = len(edges["rise"][0]), len(edges["fall"][0])
+    if rippled_rises == 0 or rippled_falls == 0:
+        raise MeasurementError(f"{rippled_rises} rising and {rippled_falls} falling edges of bias_ok with ripple")
+    return {
+        "rise_v": float(rise),
+        "fall_v": float(fall),
+        "hysteresis_mv": float(1e3 * (rise - fall)),
+        "toggles": rippled_rises + rippled_falls - 2,
+    }
+
+
 BENCHES = {"macro": macro, "fstab": fstab, "ftrack": ftrack, "duty": duty, "ripple": ripple,
-           "startup": startup, "idd": idd, "ea_loop": ea_loop}
+           "startup": startup, "idd": idd, "ea_loop": ea_loop,
+           "uvlo": uvlo}
 
 
 def main(arguments):

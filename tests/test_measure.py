@@ -142,3 +142,45 @@ def test_command_line_fails_without_its_files(tmp_path, monkeypatch, capsys):
     assert benches.main(["macro", str(tmp_path)]) == 1
     assert benches.main(["macro", str(CASES / "macro_30pct")]) == 0
     assert "freq_khz = " in capsys.readouterr().out
+
+
+def test_uvlo_thresholds_and_hysteresis():
+    figures = benches.uvlo(CASES / "uvlo_hysteresis", VDD)
+    assert figures["rise_v"] == pytest.approx(1.35, abs=1e-3)
+    assert figures["fall_v"] == pytest.approx(1.20, abs=1e-3)
+    assert figures["hysteresis_mv"] == pytest.approx(150, abs=1)
+    assert figures["toggles"] == 0
+
+
+def test_uvlo_counts_each_extra_edge():
+    # three extra pulses on each side of the ramp give six extra edges each way
+    figures = benches.uvlo(CASES / "uvlo_chatter", VDD)
+    assert figures["toggles"] == 12
+    assert figures["hysteresis_mv"] == pytest.approx(1, abs=0.1)
+
+
+def test_uvlo_fails_without_a_fall(tmp_path):
+    clean = read_table(CASES / "uvlo_hysteresis" / "uvlo_clean.txt", ["v(vdd)", "v(bias_ok)"])
+    held = np.where(clean["time"] > 100e-6, clean["v(vdd)"], clean["v(bias_ok)"])
+    rows = np.column_stack([clean["time"], clean["v(vdd)"], held])
+    (tmp_path / "uvlo_clean.txt").write_text(
+        "time v(vdd) v(bias_ok)\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
+    (tmp_path / "uvlo_ripple.txt").write_text((CASES / "uvlo_hysteresis" / "uvlo_ripple.txt").read_text())
+    with pytest.raises(MeasurementError, match="did not fall"):
+        benches.uvlo(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("missing", ["uvlo_clean.txt", "uvlo_ripple.txt"])
+def test_uvlo_fails_without_a_run(tmp_path, missing):
+    for name in ("uvlo_clean.txt", "uvlo_ripple.txt"):
+        if name != missing:
+            (tmp_path / name).write_text((CASES / "uvlo_hysteresis" / name).read_text())
+    with pytest.raises(MeasurementError, match="no such file"):
+        benches.uvlo(tmp_path, VDD)
+
+
+def test_uvlo_fails_on_a_garbled_run(tmp_path):
+    (tmp_path / "uvlo_clean.txt").write_text((CASES / "uvlo_hysteresis" / "uvlo_clean.txt").read_text())
+    (tmp_path / "uvlo_ripple.txt").write_text("time v(vdd) v(bias_ok)\n0 1.1 0\n1e-9 1.1 nan\n2e-9 1.1 0\n")
+    with pytest.raises(MeasurementError):
+        benches.uvlo(tmp_path, VDD)

@@ -145,6 +145,42 @@ def ea_loop_cases():
             two_pole(HERE / name / f"ea_loop_{level}.txt", dc_gain, second_pole)
 
 
+def supply_ramp(time):
+    """The uvlo bench's supply: 1.10 V until 10 us, up at 5 mV/us to 1.62 V, held 4 us, and down again."""
+    return np.interp(time, [0, 10e-6, 114e-6, 118e-6, 222e-6], [1.10, 1.10, 1.62, 1.62, 1.10])
+
+
+def ready(time, edges):
+    """bias_ok at the supply from each rising edge to the next falling one, with linear edges."""
+    level = np.zeros_like(time)
+    for begin, end in zip(edges[0::2], edges[1::2]):
+        level += np.interp(time, [begin, begin + EDGE, end, end + EDGE], [0, 1, 1, 0])
+    return level
+
+
+def uvlo_case(name, rise, fall, chatter):
+    """A clean run with bias_ok rising at vdd = rise and falling at vdd = fall, and a run with
+    20 mVpp of 1 MHz ripple in which bias_ok toggles chatter more times on each side."""
+    up = 10e-6 + (rise - 1.10) / 5e3
+    down = 118e-6 + (1.62 - fall) / 5e3
+    grid = np.union1d(np.arange(0, 222.5e-6, 0.5e-6), [up, up + EDGE, down, down + EDGE])
+    supply = supply_ramp(grid)
+    write(HERE / name / "uvlo_clean.txt",
+          {"time": grid, "v(vdd)": supply, "v(bias_ok)": supply * ready(grid, [up, down])})
+
+    extra = []
+    for k in range(chatter):
+        extra += [up + (2 * k + 1) * 0.2e-6, up + (2 * k + 2) * 0.2e-6]
+        extra += [down - (2 * k + 2) * 0.2e-6, down - (2 * k + 1) * 0.2e-6]
+    edges = sorted([up, down] + extra)
+    corners = np.concatenate([[t, t + EDGE] for t in edges])
+    grid = np.union1d(np.arange(0, 222.5e-6, 0.5e-6), corners)
+    supply = supply_ramp(grid) + np.interp(grid, np.arange(0, 223e-6, 0.5e-6),
+                                           0.01 * (-1.0) ** np.arange(len(np.arange(0, 223e-6, 0.5e-6))))
+    write(HERE / name / "uvlo_ripple.txt",
+          {"time": grid, "v(vdd)": supply, "v(bias_ok)": supply * ready(grid, edges)})
+
+
 if __name__ == "__main__":
     macro_case()
     duty_case("duty_linear", 0.0)
@@ -155,3 +191,5 @@ if __name__ == "__main__":
     garbled_cases()
     loop_case()
     ea_loop_cases()
+    uvlo_case("uvlo_hysteresis", 1.35, 1.20, 0)
+    uvlo_case("uvlo_chatter", 1.351, 1.350, 3)
