@@ -21,7 +21,7 @@ T {IB3 from IFS} 2940 -600 0 0 0.3 0.3 {}
 T {pedestal share of the correction, into v0} 3580 -640 0 0 0.3 0.3 {}
 T {bias_ok, IREF above half} 40 520 0 0 0.3 0.3 {}
 T {bias_ok, IFS above its floor} 340 560 0 0 0.3 0.3 {}
-T {bias_ok, vdd above 1.35 V} 700 520 0 0 0.3 0.3 {}
+T {bias_ok, vdd above 1.35 V rising, 1.20 V falling} 700 520 0 0 0.3 0.3 {}
 T {bias_ok gate} 1560 520 0 0 0.3 0.3 {}
 T {bias_ok buffer} 2660 520 0 0 0.3 0.3 {}
 T {wire load estimates} 160 1590 0 0 0.3 0.3 {}
@@ -63,8 +63,8 @@ T {nine equal units of
 the tap at 4/9 of vdd} 730 660 0 1 0.2 0.2 {}
 T {low threshold keeps the tail
 in saturation with the inputs
-at 0.6 V at ss_cold} 880 1250 0 0 0.2 0.2 {}
-T {IREF/4 tail} 1155 1515 0 0 0.2 0.2 {}
+at 0.6 V at ss_cold} 960 1250 0 0 0.2 0.2 {}
+T {IREF/4 tail} 1235 1515 0 0 0.2 0.2 {}
 T {low-threshold pull-ups hold
 ready_b high while vdd is still
 below the other devices'
@@ -74,6 +74,26 @@ while a level rises slowly} 2435 1275 0 0 0.2 0.2 {}
 T {the low-threshold device of
 each stage holds the safe
 level at low vdd} 2735 915 0 0 0.2 0.2 {}
+T {8/0.35 shorts the top unit once vdd
+is seen good, so the tap goes from
+4/9 to 4/8 of vdd and bias_ok holds
+until vdd falls to 1.20 V. Regular
+threshold, because a low-threshold
+switch leaked enough at ff, 125 C
+to pull the rising threshold down
+by 30 mV} 860 765 0 0 0.2 0.2 {}
+T {the supply comparator's own
+decision, inverted for the
+switch. L 0.5 limits the
+crossbar current, and the
+low-threshold pull-up holds
+the switch off at low vdd} 1460 1010 0 0 0.2 0.2 {}
+T {a copy of the switch with a weak
+pull-down, so that the gate sees vdd
+good only once the switch has taken
+the tap up. Read from the comparator
+directly, the gate followed the ripple
+on its output and bias_ok toggled} 1690 1200 0 0 0.2 0.2 {}
 T {two more stages give a sharp
 edge, so pwm is not released
 while bias_ok is part way up} 3335 915 0 0 0.2 0.2 {}
@@ -225,7 +245,8 @@ N 420 1000 420 1450 {lab=setting_level}
 N 420 1510 420 1560 {lab=vss}
 N 420 1480 420 1510 {lab=vss}
 N 760 600 760 650 {lab=vdd}
-N 760 710 760 730 {lab=supply_1}
+N 760 710 760 720 {lab=supply_1}
+N 760 720 760 730 {lab=supply_1}
 N 760 730 760 750 {lab=supply_1}
 N 760 810 760 830 {lab=supply_2}
 N 760 830 760 850 {lab=supply_2}
@@ -236,7 +257,7 @@ N 760 1030 760 1050 {lab=supply_4}
 N 760 1110 760 1130 {lab=supply_tap}
 N 760 1130 760 1150 {lab=supply_tap}
 N 760 1130 900 1130 {lab=supply_tap}
-N 900 1130 980 1130 {lab=supply_tap}
+N 900 1130 1060 1130 {lab=supply_tap}
 N 760 1210 760 1230 {lab=supply_5}
 N 760 1230 760 1250 {lab=supply_5}
 N 760 1310 760 1330 {lab=supply_6}
@@ -253,29 +274,29 @@ N 740 1180 740 1280 {lab=vss}
 N 740 1280 740 1380 {lab=vss}
 N 740 1380 740 1480 {lab=vss}
 N 740 1480 740 1560 {lab=vss}
-N 1020 650 1020 600 {lab=vdd}
-N 1020 680 1020 650 {lab=vdd}
-N 1260 650 1260 600 {lab=vdd}
-N 1260 680 1260 650 {lab=vdd}
-N 1060 680 1100 680 {lab=supply_mirror}
-N 1100 680 1220 680 {lab=supply_mirror}
-N 1100 680 1100 740 {lab=supply_mirror}
-N 1100 740 1020 740 {lab=supply_mirror}
-N 1020 710 1020 740 {lab=supply_mirror}
-N 1020 740 1020 900 {lab=supply_mirror}
-N 1020 900 1020 1100 {lab=supply_mirror}
-N 1260 710 1260 900 {lab=supply_level}
-N 1260 900 1260 1100 {lab=supply_level}
-N 1020 1130 1140 1130 {lab=vss}
-N 1260 1130 1140 1130 {lab=vss}
-N 1140 1130 1140 1090 {lab=vss}
-N 1020 1160 1020 1220 {lab=supply_tail}
-N 1020 1220 1140 1220 {lab=supply_tail}
-N 1140 1220 1260 1220 {lab=supply_tail}
-N 1260 1220 1260 1160 {lab=supply_tail}
-N 1140 1220 1140 1450 {lab=supply_tail}
-N 1140 1510 1140 1560 {lab=vss}
-N 1140 1480 1140 1510 {lab=vss}
+N 1100 650 1100 600 {lab=vdd}
+N 1100 680 1100 650 {lab=vdd}
+N 1340 650 1340 600 {lab=vdd}
+N 1340 680 1340 650 {lab=vdd}
+N 1140 680 1180 680 {lab=supply_mirror}
+N 1180 680 1300 680 {lab=supply_mirror}
+N 1180 680 1180 740 {lab=supply_mirror}
+N 1180 740 1100 740 {lab=supply_mirror}
+N 1100 710 1100 740 {lab=supply_mirror}
+N 1100 740 1100 900 {lab=supply_mirror}
+N 1100 900 1100 1100 {lab=supply_mirror}
+N 1340 710 1340 900 {lab=supply_level}
+N 1340 900 1340 1100 {lab=supply_level}
+N 1100 1130 1220 1130 {lab=vss}
+N 1340 1130 1220 1130 {lab=vss}
+N 1220 1130 1220 1090 {lab=vss}
+N 1100 1160 1100 1220 {lab=supply_tail}
+N 1100 1220 1220 1220 {lab=supply_tail}
+N 1220 1220 1340 1220 {lab=supply_tail}
+N 1340 1220 1340 1160 {lab=supply_tail}
+N 1220 1220 1220 1450 {lab=supply_tail}
+N 1220 1510 1220 1560 {lab=vss}
+N 1220 1480 1220 1510 {lab=vss}
 N 1620 650 1620 600 {lab=vdd}
 N 1620 680 1620 650 {lab=vdd}
 N 1920 650 1920 600 {lab=vdd}
@@ -328,6 +349,31 @@ N 3320 780 3320 850 {lab=bias_ok}
 N 3320 910 3320 1560 {lab=vss}
 N 3320 880 3320 910 {lab=vss}
 N 3320 780 3460 780 {lab=bias_ok}
+N 940 650 940 600 {lab=vdd}
+N 940 680 940 650 {lab=vdd}
+N 940 710 940 720 {lab=supply_1}
+N 940 720 760 720 {lab=supply_1}
+N 980 680 1000 680 {lab=supply_low}
+N 1000 680 1000 630 {lab=supply_low}
+N 1440 900 1500 900 {lab=supply_low}
+N 1340 900 1400 900 {lab=supply_level}
+N 1400 840 1400 900 {lab=supply_level}
+N 1400 900 1400 960 {lab=supply_level}
+N 1440 810 1440 600 {lab=vdd}
+N 1440 840 1440 810 {lab=vdd}
+N 1440 870 1440 900 {lab=supply_low}
+N 1440 900 1440 930 {lab=supply_low}
+N 1440 960 1440 990 {lab=vss}
+N 1440 990 1440 1560 {lab=vss}
+N 1540 1220 1540 1280 {lab=supply_low}
+N 1540 1280 1540 1340 {lab=supply_low}
+N 1580 1160 1580 1190 {lab=vdd}
+N 1580 1220 1580 1190 {lab=vdd}
+N 1580 1250 1580 1280 {lab=supply_good}
+N 1580 1280 1580 1310 {lab=supply_good}
+N 1580 1280 1640 1280 {lab=supply_good}
+N 1580 1340 1580 1370 {lab=vss}
+N 1580 1370 1580 1560 {lab=vss}
 N 200 1640 200 1670 {lab=iref}
 N 200 1730 200 1760 {lab=vss}
 N 400 1640 400 1670 {lab=ifs}
@@ -359,6 +405,12 @@ N 2800 1730 2800 1760 {lab=vss}
 N 3000 1640 3000 1670 {lab=ready_late}
 N 3000 1730 3000 1760 {lab=vss}
 N 120 1760 3000 1760 {lab=vss}
+N 3200 1640 3200 1670 {lab=supply_low}
+N 3200 1730 3200 1760 {lab=vss}
+N 3000 1760 3200 1760 {lab=vss}
+N 3400 1640 3400 1670 {lab=supply_good}
+N 3400 1730 3400 1760 {lab=vss}
+N 3200 1760 3400 1760 {lab=vss}
 N 4060 -450 4060 -500 {lab=vdd}
 N 4060 -420 4060 -450 {lab=vdd}
 N 4000 -420 4020 -420 {lab=frequency_filtered}
@@ -425,11 +477,11 @@ C {sky130_fd_pr/res_high_po.sym} 760 1180 2 1 {name=R11 W=0.35 L=40 model=res_hi
 C {sky130_fd_pr/res_high_po.sym} 760 1280 2 1 {name=R12 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 760 1380 2 1 {name=R13 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 760 1480 2 1 {name=R14 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 1480 0 0 {name=M27 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1130 0 0 {name=M28 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1130 0 1 {name=M29 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 680 0 1 {name=M30 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 680 0 0 {name=M31 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1480 0 0 {name=M27 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1130 0 0 {name=M28 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1130 0 1 {name=M29 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 680 0 1 {name=M30 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 680 0 0 {name=M31 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 680 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 680 0 0 {name=M22 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 680 0 0 {name=M32 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -489,15 +541,15 @@ C {devices/lab_wire.sym} 900 1130 0 0 {name=l29 lab=supply_tap}
 C {devices/lab_pin.sym} 760 1230 0 1 {name=l30 lab=supply_5}
 C {devices/lab_pin.sym} 760 1330 0 1 {name=l31 lab=supply_6}
 C {devices/lab_pin.sym} 760 1430 0 1 {name=l32 lab=supply_7}
-C {devices/lab_wire.sym} 1020 900 0 0 {name=l33 lab=supply_mirror}
-C {devices/lab_wire.sym} 1260 900 0 0 {name=l34 lab=supply_level}
-C {devices/lab_pin.sym} 1300 1130 0 1 {name=l35 lab=vref}
-C {devices/lab_pin.sym} 1140 1090 0 1 {name=l36 lab=vss}
-C {devices/lab_wire.sym} 1140 1220 0 0 {name=l37 lab=supply_tail}
-C {devices/lab_pin.sym} 1100 1480 0 0 {name=l38 lab=iref}
+C {devices/lab_wire.sym} 1100 900 0 0 {name=l33 lab=supply_mirror}
+C {devices/lab_wire.sym} 1340 900 0 0 {name=l34 lab=supply_level}
+C {devices/lab_pin.sym} 1380 1130 0 1 {name=l35 lab=vref}
+C {devices/lab_pin.sym} 1220 1090 0 1 {name=l36 lab=vss}
+C {devices/lab_wire.sym} 1220 1220 0 0 {name=l37 lab=supply_tail}
+C {devices/lab_pin.sym} 1180 1480 0 0 {name=l38 lab=iref}
 C {devices/lab_pin.sym} 1580 680 0 0 {name=l39 lab=reference_level}
 C {devices/lab_pin.sym} 1880 680 0 0 {name=l40 lab=setting_level}
-C {devices/lab_pin.sym} 2180 680 0 0 {name=l41 lab=supply_level}
+C {devices/lab_pin.sym} 2180 680 0 0 {name=l41 lab=supply_good}
 C {devices/lab_wire.sym} 2420 1000 0 0 {name=l42 lab=ready_b}
 C {devices/lab_pin.sym} 2380 1240 0 0 {name=l43 lab=reference_level}
 C {devices/lab_pin.sym} 2520 1240 0 1 {name=l44 lab=vss}
@@ -505,7 +557,7 @@ C {devices/lab_wire.sym} 2420 1300 0 0 {name=l45 lab=ready_series}
 C {devices/lab_pin.sym} 2380 1360 0 0 {name=l46 lab=setting_level}
 C {devices/lab_pin.sym} 2520 1360 0 1 {name=l47 lab=vss}
 C {devices/lab_wire.sym} 2420 1420 0 0 {name=l48 lab=ready_supply}
-C {devices/lab_pin.sym} 2380 1480 0 0 {name=l49 lab=supply_level}
+C {devices/lab_pin.sym} 2380 1480 0 0 {name=l49 lab=supply_good}
 C {devices/lab_wire.sym} 2850 780 0 0 {name=l50 lab=ready}
 C {devices/lab_wire.sym} 3150 780 0 0 {name=l51 lab=ready_late}
 C {devices/lab_pin.sym} 200 1640 0 0 {name=l52 lab=iref}
@@ -530,3 +582,17 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 4240 180 0 0 {name=M41 W=4 L=4 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 4000 -420 0 0 {name=l68 lab=frequency_filtered}
 C {devices/lab_pin.sym} 4260 0 0 1 {name=l69 lab=ib2}
 C {devices/lab_wire.sym} 4130 120 0 0 {name=l70 lab=ib3_copy}
+C {sky130_fd_pr/pfet_01v8.sym} 960 680 0 1 {name=M42 W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 840 0 0 {name=M43 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 960 0 0 {name=M44 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 630 0 1 {name=l71 lab=supply_low}
+C {devices/lab_pin.sym} 1500 900 0 1 {name=l73 lab=supply_low}
+C {devices/capa.sym} 3200 1700 0 0 {name=C19 m=1 value=2f}
+C {devices/lab_pin.sym} 3200 1640 0 0 {name=l72 lab=supply_low}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1220 0 0 {name=M45 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1340 0 0 {name=M46 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1280 0 0 {name=l74 lab=supply_low}
+C {devices/lab_pin.sym} 1580 1160 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 1640 1280 0 1 {name=l76 lab=supply_good}
+C {devices/capa.sym} 3400 1700 0 0 {name=C20 m=1 value=2f}
+C {devices/lab_pin.sym} 3400 1640 0 0 {name=l77 lab=supply_good}
