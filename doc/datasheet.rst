@@ -48,7 +48,7 @@ The integrator charges the ramp capacitor C with IB3, which vfs sets. C sits bet
 
 so f ≈ IB3/(C·R2·IB2) follows IB3 linearly. The window IB2·R2 is a resistor ratio times vref, and the bias bank takes from IB2 a current that rises with temperature, so that IB2·R2 falls at the rate IB3 = vfs/RFS falls. The frequency then holds over temperature without a trim. A copy of IFS/8 is also taken out of IB2, which shrinks the window as IB3 rises and cancels part of the fixed trip delay and reset in each period.
 
-pwm is high while the ramp is below ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on.
+pwm is high while the ramp is below ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on. Its supply detector has hysteresis: once vdd is seen good, a switch shorts the top unit of the detector's divider, so bias_ok stays high until vdd falls below about 1.21 V. The 135 mV between the two thresholds keeps 50 mVpp of ripple on a slowly moving supply from toggling bias_ok.
 
 Ports
 -----

@@ -139,3 +139,46 @@ Operating point of OTA1's noise run
 -----------------------------------
 
 In the first noise run of OTA1, R0 and the v0 decoupling were taken from the sawtooth level with their vss node unconnected at the top of the deck, so v0 sat at 1.31 V and VH at 1.59 V, and OTA1 was biased far from the point that it sees. The pedestal is now placed in a subcircuit of its own with vss on ground, and the bench fails unless v0 and VH at the noise operating point lie within 10 mV of the sawtooth run's, and ea_out in the comparator's noise run within 1 mV of the follower's. OTA1's input-referred noise at tt went from 127 to 251 uV rms with the fix.
+
+bias_ok toggled at its supply threshold
+---------------------------------------
+
+The supply detector of bias_ok compared a tap at 4/9 of vdd with vref and had no hysteresis. The uvlo bench ramps vdd at 5 mV/us from 1.10 to 1.62 V and back, once clean and once under 50 mVpp at 20 MHz. At 6694989, bias_ok rose and fell within 0.9 mV of the same supply, and it changed state 130 times more than once each way at tt, 96 times at ss_cold and 152 times at ff_hot. A pfet now shorts the top unit of the divider once the detector's comparator has seen vdd good, so the tap goes from 4/9 to 4/8 of vdd and bias_ok falls only near 1.21 V. The switch is driven from the comparator's output through an inverter and never from bias_ok, which also depends on IREF and IFS. The uvlo bench then gave the figures below, with no extra edge at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rising threshold
+     - falling threshold
+     - hysteresis
+     - extra edges at 6694989
+     - extra edges now
+   * - tt
+     - 1.351 V
+     - 1.215 V
+     - 136 mV
+     - 130
+     - 0
+   * - ss_cold
+     - 1.356 V
+     - 1.223 V
+     - 133 mV
+     - 96
+     - 0
+   * - ff_hot
+     - 1.343 V
+     - 1.208 V
+     - 135 mV
+     - 152
+     - 0
+
+Low-threshold hysteresis switch at ff_hot
+-----------------------------------------
+
+The switch was first a pfet_01v8_lvt. Drawn at L = 0.15 um, for which the kit has no low-threshold pfet model, it stopped the uvlo run at tt with "could not find a valid modelname". At 4/0.35 it leaked enough at ff_hot with its gate at vdd to hold the tap at 0.4516 of vdd instead of 4/9, so bias_ok rose at 1.314 V instead of 1.343 V (uvlo bench at ff_hot, and its clean ramp run by hand with the tap saved). The switch is now a regular-threshold pfet_01v8 of 8/0.35, which leaves the tap at 4/9 of vdd at ff_hot and still keeps the falling threshold at 1.223 V at ss_cold, where its overdrive at 1.2 V is the smallest.
+
+bias_ok followed the comparator's output under ripple
+-----------------------------------------------------
+
+With the hysteresis in place, the gate of bias_ok still read the comparator's output directly. The uvlo bench gave 10 extra edges at ff_hot, all within 0.25 us as vdd passed 1.21 V on the way down, and 4 at ss_cold as it passed 1.34 V on the way up. The rippled ramp at ff_hot, run by hand from the bench's run folder with the inner nodes saved, showed why. Near the falling threshold the comparator's output swung between 0.73 and 0.90 V with the ripple, which the ratioed NAND of the gate took as a change of state, while the inverter that drives the switch stayed below 0.3 V, so the switch never moved. The gate now reads supply_good, made by a copy of the switch (pfet_01v8 of 2/0.35) over a weak low-threshold pull-down. It changes state only where the switch itself turns on or off, and from there the tap's step of about 70 mV carries the comparator well clear of the 22 to 25 mVpp of ripple that the tap sees.

@@ -107,3 +107,8 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - medium
      - The sawtooth cell's schematic key lists sawtooth.spice with the Schmitt trigger and integrator netlists, and its row core_retrace has a deck that includes the vtoi and bias bank netlists itself.
      - core_retrace in signoff/sawtooth.toml
+   * - G3
+     - With vdd rising through 1.35 V in 80 us under 50 mVpp at 20 MHz, bias_ok toggled 34 times at tt and 25 times at ss_cold within 1.6 us, and pwm gave 33 pulses shorter than 100 ns, the shortest 3.4 ns.
+     - high
+     - Once vdd is seen good, the supply detector shorts the top unit of its divider, which gives about 135 mV of hysteresis with the rising threshold near 1.35 V. The gate of bias_ok reads a copy of that switch rather than the comparator.
+     - uvlo (uvlo_clean, uvlo_rise, uvlo_hysteresis) at the three corners, and the planted fault ``tests/faults/uvlo_no_hysteresis.patch``

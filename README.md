@@ -13,7 +13,7 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
  ea_inp, ea_inn ─► error_amp ─ ea_out ─► pwm_comp ─► pwm
 ```
 
-The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm is high while the ramp is below ea_out. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up.
+The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm is high while the ramp is below ea_out. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, and its supply detector lets go again only below about 1.21 V, so that ripple on a slowly rising supply cannot toggle it.
 
 ## Results
 
