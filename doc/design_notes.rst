@@ -173,6 +173,8 @@ The supply detector of bias_ok compared a tap at 4/9 of vdd with vref and had no
      - 152
      - 0
 
+The same bench at the crossings ss_cold_low, ff_hot_high and ss_hot_high of signoff/crossing.toml gave hysteresis of 129 to 138 mV, rising thresholds of 1.341 to 1.357 V and no extra edge. The whole macro was also run by hand on the same ramp at 20 mV/us under the same ripple, from a deck that is not kept, with the control at mid-window. At each of the three corners bias_ok changed once each way, and pwm gave no pulse shorter than 155 ns. The macro kept running down to the falling threshold, and the last pwm pulse ended as bias_ok fell.
+
 Low-threshold hysteresis switch at ff_hot
 -----------------------------------------
 
