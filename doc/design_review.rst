@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
+The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. G1 to G6 were found in the landing with the drawn core and the model, by runs beyond the benches, and M1 to M5 in the plan for the modes and the drawn leaf cells. Those that later work covers are marked as not covered yet. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,16 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - medium
      - The sawtooth cell's schematic key lists sawtooth.spice with the Schmitt trigger and integrator netlists, and its row core_retrace has a deck that includes the vtoi and bias bank netlists itself.
      - core_retrace in signoff/sawtooth.toml
+   * - G1
+     - On a machine whose first python3 is Debian's own, which is externally managed, ``make setup`` stopped with "externally-managed-environment", so the README's two commands could not set up a fresh machine.
+     - medium
+     - ``make setup`` makes a virtual environment under build/venv and installs the requirements there. The Makefile puts its bin folder first on PATH, so the build's Python steps, the benches' post steps, the command benches and the tests all run from it.
+     - ``.ci/run`` on a fresh clone with an empty HOME, once with the system's python3 first on PATH
+   * - G2
+     - A goal can bound only a figure of the run, so the goal on model.jitter_ps read as not measured. The estimate also left out the noise of IB3 integrated on C.
+     - low
+     - The limits file holds the stretch row edge_jitter on model.jitter_ps in its place. The model bench adds IB3's noise, from .noise of the current that the bias bank and the integrator deliver, integrated on C over the ramp's rise.
+     - model (edge_jitter) at the three corners
    * - G3
      - With vdd rising through 1.35 V in 80 us under 50 mVpp at 20 MHz, bias_ok toggled 34 times at tt and 25 times at ss_cold within 1.6 us, and pwm gave 33 pulses shorter than 100 ns, the shortest 3.4 ns.
      - high
