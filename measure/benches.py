@@ -15,11 +15,18 @@ BIAS_UP = 6e-6
 # the follower, with unity gain above 20 MHz, settles a 50 mV control step well within a microsecond
 DUTY_SETTLE = 1.5e-6
 DUTY_TAIL = 4e-6
+
+# the duty bench's own levels: the first is judged from 12 us, once the window has settled at ss_cold,
+# the fine steps near v0 are 5 mV, and each level holds four whole cycles or more
+DUTY_FIRST = 12e-6
+DUTY_STEP = 0.005
+DUTY_CYCLES = 4
 RIPPLE_FREQUENCY = 20e6
 POWER_UP_ORDERS = ("together", "reference_late", "reference_first", "setting_late")
 
 # duty point and the control level that gives it
 EA_POINTS = ((10, "0.30"), (50, "0.50"), (90, "0.70"))
+CHATTER_POINTS = (30, 50, 70)
 
 # vfs below this holds IB3 under a quarter of its lowest setting, so the ramp cannot run yet
 SETTING_UP = 0.02
@@ -119,30 +126,86 @@ def ftrack(folder, vdd):
     }
 
 
-def duty_transfer(time, pwm, control, vdd):
-    """Steady duty at each held control level, after a settling time."""
-    levels, duties = [], []
-    for begin, end, level in level_windows(time, control, 1e-6):
+def duty_spans(time, control, first=BIAS_UP, tail=DUTY_TAIL, step=0.02):
+    """Judged span and level of each held control level; with a tail, only the last tail of each."""
+    spans = []
+    for begin, end, level in level_windows(time, control, 1e-6, step):
         if end - begin < DUTY_SETTLE + 3e-6:
             raise MeasurementError(f"control level {level:.3f} V is held for {end - begin:.3g} s only")
+        start = max(begin + DUTY_SETTLE, first)
+        if tail is not None:
+            start = max(start, end - tail)
+        spans.append((start, end, level))
+    return spans
+
+
+def duty_transfer(time, pwm, control, vdd, first=BIAS_UP, tail=DUTY_TAIL, step=0.02, cycles=2):
+    """Steady duty at each held control level, after a settling time.
+
+    By default only the last part of a level is taken, so that the first level, held until the
+    bias is up at the slow corners, leaves out the pulses of the start-up.
+    """
+    levels, duties = [], []
+    for start, end, level in duty_spans(time, control, first, tail, step):
         levels.append(level)
-        # only the last part of a level is taken, so that the first level, held until the
-        # bias is up at the slow corners, leaves out the pulses of the start-up
-        start = max(begin + DUTY_SETTLE, end - DUTY_TAIL, BIAS_UP)
-        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end))
+        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end, cycles))
     return np.array(levels), np.array(duties)
 
 
+def shortest_pulse(time, pwm, clk, ea_out, ramp, vdd, spans):
+    """Shortest pwm pulse that follows a release at which ea_out lies below the ramp's start."""
+    releases = waveform.crossings(time, clk, vdd / 2, "fall")
+    rises = waveform.crossings(time, pwm, vdd / 2, "rise")
+    falls = waveform.crossings(time, pwm, vdd / 2, "fall")
+
+    widths = []
+    for start, end, _ in spans:
+        for rise in rises[(rises >= start) & (rises < end)]:
+            before = releases[releases <= rise]
+            after = falls[falls > rise]
+            if len(before) == 0 or len(after) == 0:
+                continue
+            release = before[-1]
+            if np.interp(release, time, ea_out) < np.interp(release, time, ramp):
+                widths.append(after[0] - rise)
+    if not widths:
+        raise MeasurementError("no pwm pulse with ea_out below the ramp's start")
+    return min(widths)
+
+
 def duty(folder, vdd):
-    data = read_table(folder / "duty.txt", ["v(pwm)", "v(ea_inp)"])
-    levels, duties = duty_transfer(data["time"], data["v(pwm)"], data["v(ea_inp)"], vdd)
+    data = read_table(folder / "duty.txt", ["v(pwm)", "v(clk)", "v(control_source)", "v(ea_out)", "v(xmacro.ramp)"])
+    time, pwm, clk = data["time"], data["v(pwm)"], data["v(clk)"]
+    spans = duty_spans(time, data["v(control_source)"], DUTY_FIRST, None, DUTY_STEP)
+
+    levels, duties, cycles = [], [], []
+    for start, end, level in spans:
+        levels.append(level)
+        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end, DUTY_CYCLES))
+        cycles.append(len(waveform.periods(time, clk, vdd / 2, start, end)))
+    levels, duties = np.array(levels), np.array(duties)
+    if min(cycles) < DUTY_CYCLES:
+        raise MeasurementError(f"{min(cycles)} whole clock cycles at one control level, {DUTY_CYCLES} needed")
+
     inside = (duties >= 10) & (duties <= 90)
     if np.count_nonzero(inside) < 3:
         raise MeasurementError(f"{np.count_nonzero(inside)} control levels give 10 to 90% duty, 3 needed")
+    slope, intercept = fit.line(levels[inside], duties[inside])
+
+    # cycles with no pulse where the line predicts more than 3%
+    skipped = 0
+    for start, end, level in spans:
+        if slope * level + intercept > 3:
+            counts = waveform.edges_per_period(time, pwm, clk, vdd / 2, start, end)
+            skipped += int(np.count_nonzero(counts == 0))
+
     return {
         "lin_err_pct": fit.worst_deviation(levels[inside], duties[inside]),
         "min_pct": float(duties.min()),
         "max_pct": float(duties.max()),
+        "min_on_ns": shortest_pulse(time, pwm, clk, data["v(ea_out)"], data["v(xmacro.ramp)"], vdd, spans) * 1e9,
+        "skipped_cycles": skipped,
+        "cycles_min": min(cycles),
     }
 
 
@@ -259,8 +322,29 @@ def idd(folder, vdd):
     return {"total_ua": current * 1e6}
 
 
+def chatter(folder, vdd):
+    data = read_table(folder / "chatter.txt", ["v(pwm)", "v(clk)", "v(control_source)"])
+    time, pwm = data["time"], data["v(pwm)"]
+    windows = level_windows(time, data["v(control_source)"], 1e-6)
+    if len(windows) != len(CHATTER_POINTS):
+        raise MeasurementError(f"{len(windows)} control levels found, {len(CHATTER_POINTS)} expected")
+
+    figures = {}
+    first = settled(time, pwm, vdd)
+    for duty_point, (begin, end, _) in zip(CHATTER_POINTS, windows):
+        counts = waveform.edges_per_period(time, pwm, data["v(clk)"], vdd / 2, max(begin + DUTY_SETTLE, first), end)
+        if len(counts) < 4:
+            raise MeasurementError(f"{len(counts)} whole periods at the {duty_point}% level, 4 needed")
+        figures[f"edges_max_{duty_point}"] = int(counts.max())
+        figures[f"edges_min_{duty_point}"] = int(counts.min())
+        figures[f"periods_{duty_point}"] = len(counts)
+    figures["edges_max"] = max(figures[f"edges_max_{point}"] for point in CHATTER_POINTS)
+    figures["edges_min"] = min(figures[f"edges_min_{point}"] for point in CHATTER_POINTS)
+    return figures
+
+
 BENCHES = {"macro": macro, "fstab": fstab, "ftrack": ftrack, "duty": duty, "ripple": ripple,
-           "startup": startup, "idd": idd, "ea_loop": ea_loop}
+           "startup": startup, "idd": idd, "ea_loop": ea_loop, "chatter": chatter}
 
 
 def main(arguments):

@@ -88,3 +88,13 @@ def amplitude_at(time, value, frequency, start, periods):
     sample = np.interp(grid, time, value)
     phase = 2 * np.pi * frequency * (grid - start)
     return float(2 * abs(np.mean(sample * np.exp(-1j * phase))))
+
+
+def edges_per_period(time, value, marker, level, start, stop):
+    """Rising edges of value in each whole period of marker, from one rising edge of marker to the
+    next, between start and stop."""
+    bounds = crossings(time, marker, level, "rise")
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    rises = crossings(time, value, level, "rise")
+    return np.array([np.count_nonzero((rises > begin) & (rises <= end))
+                     for begin, end in zip(bounds[:-1], bounds[1:])], dtype=int)

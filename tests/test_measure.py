@@ -32,14 +32,83 @@ def test_steady_duty_of_a_waveform_with_no_edge():
 def test_duty_transfer_of_a_straight_line():
     figures = benches.duty(CASES / "duty_linear", VDD)
     assert figures["lin_err_pct"] == pytest.approx(0, abs=0.05)
-    assert figures["min_pct"] == pytest.approx(0, abs=0.01)
-    assert figures["max_pct"] == pytest.approx(100, abs=0.01)
+    assert figures["min_pct"] == pytest.approx(2, abs=0.01)
+    assert figures["max_pct"] == pytest.approx(98, abs=0.01)
+    assert figures["min_on_ns"] == pytest.approx(20, abs=0.1)
+    assert figures["skipped_cycles"] == 0
+    assert figures["cycles_min"] >= 4
 
 
 def test_duty_transfer_with_one_bent_point():
     # one point of nine, in the middle, raised by 1.8%, lies 8/9 of that from the fitted line
     figures = benches.duty(CASES / "duty_bend", VDD)
     assert figures["lin_err_pct"] == pytest.approx(1.6, abs=0.05)
+
+
+def test_duty_counts_skipped_cycles_only_where_the_line_predicts_a_pulse():
+    # one pulse is missing at 0.255 V, where the line predicts 1%, and one at 0.285 V, where it predicts 7%
+    figures = benches.duty(CASES / "duty_skip", VDD)
+    assert figures["skipped_cycles"] == 1
+    assert figures["min_on_ns"] == pytest.approx(20, abs=0.1)
+
+
+def test_duty_refuses_levels_of_fewer_than_four_cycles():
+    with pytest.raises(MeasurementError):
+        benches.duty(CASES / "duty_short_hold", VDD)
+
+
+def test_duty_fails_without_the_ramp(tmp_path):
+    lines = (CASES / "duty_linear" / "duty.txt").read_text().replace("v(xmacro.ramp)", "v(ramp)")
+    (tmp_path / "duty.txt").write_text(lines)
+    with pytest.raises(MeasurementError):
+        benches.duty(tmp_path, VDD)
+
+
+def test_shortest_pulse_needs_ea_out_below_the_ramp():
+    # releases at 1 and 2 us, each followed by a pulse, of 40 ns and then 20 ns; ea_out is below the
+    # ramp's start at the second release only, so the longer pulse is the one taken
+    time = np.array([0, 0.99, 1.0, 1.001, 1.002, 1.041, 1.042, 1.98, 1.99, 2.0, 2.001, 2.002, 2.021, 2.022, 3]) * 1e-6
+    clk = np.array([1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0]) * VDD
+    pwm = np.array([0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0]) * VDD
+    ramp = np.full(len(time), 0.25)
+    ea_out = np.where(time < 1.5e-6, 0.20, 0.30)
+    span = [(0.5e-6, 3e-6, 0.0)]
+    assert benches.shortest_pulse(time, pwm, clk, ea_out, ramp, VDD, span) == pytest.approx(40e-9, abs=0.5e-9)
+    assert benches.shortest_pulse(time, pwm, clk, ea_out[::-1], ramp, VDD, span) == pytest.approx(20e-9, abs=0.5e-9)
+    with pytest.raises(MeasurementError):
+        benches.shortest_pulse(time, pwm, clk, np.full(len(time), 0.30), ramp, VDD, span)
+
+
+def test_chatter_counts_one_edge_in_every_period():
+    figures = benches.chatter(CASES / "chatter_clean", VDD)
+    assert (figures["edges_max"], figures["edges_min"]) == (1, 1)
+    assert min(figures[f"periods_{point}"] for point in (30, 50, 70)) >= 4
+
+
+def test_chatter_keeps_the_extra_and_the_missing_pulse_at_their_levels():
+    figures = benches.chatter(CASES / "chatter_mixed", VDD)
+    assert (figures["edges_max"], figures["edges_min"]) == (2, 0)
+    assert (figures["edges_max_30"], figures["edges_min_30"]) == (2, 1)
+    assert (figures["edges_max_70"], figures["edges_min_70"]) == (1, 0)
+    assert (figures["edges_max_50"], figures["edges_min_50"]) == (1, 1)
+
+
+def test_chatter_fails_without_its_clock(tmp_path):
+    lines = (CASES / "chatter_clean" / "chatter.txt").read_text().replace("v(clk)", "v(other)")
+    (tmp_path / "chatter.txt").write_text(lines)
+    with pytest.raises(MeasurementError):
+        benches.chatter(tmp_path, VDD)
+
+
+def test_edges_per_period():
+    # clock rises at 0.98, 1.98, 2.98 and 3.98 us; two pulses in the first period, none in the second, one in the third
+    time = np.linspace(0, 4.5e-6, 4501)
+    clk = np.where(np.mod(time, 1e-6) > 0.98e-6, VDD, 0.0)
+    pwm = np.zeros(len(time))
+    for begin, end in ((1.1e-6, 1.2e-6), (1.5e-6, 1.6e-6), (3.3e-6, 3.5e-6)):
+        pwm[(time > begin) & (time < end)] = VDD
+    counts = waveform.edges_per_period(time, pwm, clk, VDD / 2, 0, 4.5e-6)
+    assert list(counts) == [2, 0, 1]
 
 
 def test_worst_deviation_absolute_and_relative():

@@ -44,30 +44,91 @@ def macro_case():
           {"time": grid, "v(pwm)": on_grid(grid, pwm_time, pwm), "v(clk)": on_grid(grid, clk_time, clk)})
 
 
-def duty_case(name, bend):
-    period = 1e-6
-    levels = [0.20 + 0.05 * k for k in range(14)]
-    changes = [10e-6 + 6e-6 * k for k in range(13)]
-    stop = changes[-1] + 6e-6
+def sawtooth_record(releases, widths, stop, control, reset=15e-9, v0=0.25, window=0.5, delay=1e-9):
+    """clk, pwm, ramp and a stepped control on one grid; control is (times, values), and ea_out follows it.
 
-    control_time, control = [0.0, 1e-6], [0.0, levels[0]]
-    for change, level in zip(changes, levels[1:]):
-        control_time += [change, change + 50e-9]
-        control += [control[-1], level]
-    control_time.append(stop)
-    control.append(levels[-1])
+    Each period starts at a release (clk falls), the ramp rises from v0 across the window until the
+    next trip, when clk is high for the reset, and a pwm pulse of the given width starts after delay.
+    """
+    clk_time, clk = [0.0], [VDD]
+    ramp_time, ramp = [0.0], [v0]
+    for release, following in zip(releases[:-1], releases[1:]):
+        trip = following - reset
+        clk_time += [release - EDGE, release, trip, trip + EDGE]
+        clk += [VDD, 0.0, 0.0, VDD]
+        ramp_time += [release, trip, trip + reset / 2]
+        ramp += [v0, v0 + window * (trip - release) / (following - release), v0]
+    clk_time.append(stop)
+    clk.append(VDD)
+    ramp_time.append(stop)
+    ramp.append(v0)
 
-    grid = np.arange(0, stop, 1e-9)
+    starts = [release + delay for release, width in zip(releases[:-1], widths) if width > 0]
+    pwm_time, pwm = pulses(starts, [width - EDGE for width in widths if width > 0], stop)
+    control_time, control = control
+    grid = np.unique(np.concatenate([clk_time, pwm_time, ramp_time, control_time, [stop]]))
     level = np.interp(grid, control_time, control)
-    duty = np.clip((level - 0.25) / 0.5 * 100, 0, 100) + np.where(np.abs(level - 0.50) < 1e-9, bend, 0.0)
-    phase = 100 * np.mod(grid - 0.5e-6, period) / period
-    pwm = np.where((grid >= 0.5e-6) & (phase < duty), VDD, 0.0)
+    return {"time": grid, "v(pwm)": on_grid(grid, pwm_time, pwm), "v(clk)": on_grid(grid, clk_time, clk),
+            "v(ea_inp)": level, "v(ea_out)": level, "v(xmacro.ramp)": on_grid(grid, ramp_time, ramp)}
 
-    corners = np.concatenate([[0], np.nonzero(np.diff(pwm, 2) != 0)[0] + 1, [len(grid) - 1]])
-    corners = np.union1d(corners, np.searchsorted(grid, control_time[:-1]))
-    time = np.append(grid[corners], stop)
-    write(HERE / name / "duty.txt", {"time": time, "v(pwm)": np.append(pwm[corners], pwm[-1]),
-                                     "v(ea_inp)": np.interp(time, control_time, control)})
+
+def stepped(levels, changes, stop):
+    """A control that starts at the first level and steps to each next one at its change, in 50 ns."""
+    time, value = [0.0], [levels[0]]
+    for change, level in zip(changes, levels[1:]):
+        time += [change, change + 50e-9]
+        value += [value[-1], level]
+    time.append(stop)
+    value.append(levels[-1])
+    return time, value
+
+
+def duty_case(name, bend=0.0, hold=7e-6, skips=()):
+    """The duty bench's levels on an ideal modulator with a window of 0.25 to 0.75 V at 1 MHz, a reset
+    of 15 ns and a minimum on-time of 20 ns; bend raises the duty at 0.50 V, and skips drops the
+    pulse of the third period at each level listed."""
+    period, reset, minimum = 1e-6, 15e-9, 20e-9
+    levels = [0.20] + [0.25 + 0.005 * k for k in range(10)] + [0.30 + 0.05 * k for k in range(12)]
+    changes = [12e-6 + hold * k for k in range(1, len(levels))]
+    stop = changes[-1] + hold
+    control_time, control = stepped(levels, changes, stop)
+
+    releases = np.arange(0.5e-6, stop + period, period)
+    widths = []
+    for index, release in enumerate(releases[:-1]):
+        level = float(np.interp(release, control_time, control))
+        duty = (level - 0.25) / 0.5 + (bend / 100 if abs(level - 0.50) < 1e-9 else 0.0)
+        width = min(max(duty * period, minimum), period - reset - 5e-9)
+        changed = [change for change in changes if change < release]
+        skipped = any(abs(level - skip) < 1e-9 for skip in skips) and changed and \
+            round((release - changed[-1]) / period) == 3
+        widths.append(0.0 if skipped else width)
+    record = sawtooth_record(releases, widths, stop, (control_time, control), reset)
+    record["v(control_source)"] = record.pop("v(ea_inp)")
+    write(HERE / name / "duty.txt", record)
+
+
+def chatter_case(name, extra_at=(), missing_at=()):
+    """30, 50 and 70% duty at 1 MHz; extra_at adds a second pulse to the middle period of each listed
+    level, and missing_at drops the middle period's pulse."""
+    period, levels, changes, stop = 1e-6, [0.40, 0.50, 0.60], [16e-6, 26e-6], 36e-6
+    control_time, control = stepped(levels, changes, stop)
+    releases = np.arange(0.5e-6, stop + period, period)
+    record = sawtooth_record(releases, [(float(np.interp(release, control_time, control)) - 0.25) / 0.5 * period
+                                        for release in releases[:-1]], stop, (control_time, control))
+
+    bounds = [0.0, *changes, stop]
+    middle = [releases[np.argmin(np.abs(releases - (begin + end) / 2))] for begin, end in zip(bounds[:-1], bounds[1:])]
+    extra = [middle[index] + 0.8 * period for index, level in enumerate(levels) if level in extra_at]
+    extra_time, extra_pwm = pulses(extra, [30e-9] * len(extra), stop)
+    grid = np.union1d(record["time"], extra_time)
+    columns = {key: np.interp(grid, record["time"], value) for key, value in record.items() if key != "time"}
+    pwm = np.maximum(columns["v(pwm)"], on_grid(grid, extra_time, extra_pwm))
+    for index, level in enumerate(levels):
+        if level in missing_at:
+            pwm = np.where((grid > middle[index]) & (grid < middle[index] + 0.9 * period), 0.0, pwm)
+    write(HERE / name / "chatter.txt", {"time": grid, "v(pwm)": pwm, "v(clk)": columns["v(clk)"],
+                                        "v(control_source)": columns["v(ea_inp)"]})
 
 
 def write_startup(path, stop, clk, pwm, breaks, vref, vfs, ready):
@@ -147,8 +208,12 @@ def ea_loop_cases():
 
 if __name__ == "__main__":
     macro_case()
-    duty_case("duty_linear", 0.0)
-    duty_case("duty_bend", 1.8)
+    duty_case("duty_linear")
+    duty_case("duty_bend", bend=1.8)
+    duty_case("duty_skip", skips=(0.255, 0.285))
+    duty_case("duty_short_hold", hold=5e-6)
+    chatter_case("chatter_clean")
+    chatter_case("chatter_mixed", extra_at=(0.40,), missing_at=(0.60,))
     startup_case("startup_clean", False)
     startup_case("startup_early", True)
     setting_late_case("startup_setting_late")
