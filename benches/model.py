@@ -144,8 +144,8 @@ def main():
                  "comparator.spice"], held, fields)
         (folder / "comparator_dc.txt").rename(folder / f"{name}_dc.txt")
         (folder / "comparator_tran.txt").rename(folder / f"{name}_tran.txt")
-        static = read_table(folder / f"{name}_dc.txt", ["v(pwm)"])
-        offset = blocks.crossing(static[next(iter(static))], static["v(pwm)"], vdd / 2) - level
+        static = read_table(folder / f"{name}_dc.txt", ["v(xcomparator.decision)"])
+        offset = blocks.crossing(static[next(iter(static))], static["v(xcomparator.decision)"], vdd / 2) - level
         timing = blocks.comparator_timing(read_table(folder / f"{name}_tran.txt",
                                                      ["v(ramp)", "v(level)", "v(clk)", "v(pwm)"]), vdd, start=0.5e-6)
         offsets.append(offset)

@@ -16,16 +16,17 @@ rclk clk_source clk 1k
 xcomparator vdd 0 level ramp nb3 bias_ok clk pwm pwm_comp
 xpwm_load load_vdd 0 pwm next_stage
 
-.save v(ramp) v(level) v(clk) v(pwm)
+.save v(ramp) v(level) v(clk) v(pwm) v(xcomparator.decision)
 
-* the static trip point comes from a dc sweep of the ramp with clk low, the delays from the transient
+* The static trip point comes from a dc sweep of the ramp with clk low, read at the decision node,
+* because pwm comes from a latch whose state a dc sweep leaves undefined. The delays come from the transient.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 dc vramp @sweep_low@ @sweep_high@ 0.1m
-wrdata comparator_dc.txt v(pwm) v(level)
+wrdata comparator_dc.txt v(xcomparator.decision) v(level)
 tran 0.2n @stop@ 0 0.5n
 wrdata comparator_tran.txt v(ramp) v(level) v(clk) v(pwm)
 .endc
