@@ -172,7 +172,7 @@ C {devices/capa.sym} 4370 -40 0 0 {name=C6 m=1 value=2f}
 C {devices/lab_pin.sym} 4370 -70 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 4370 -10 0 0 {name=l23 lab=vss}
 T {armed latch} 1380 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 270 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 270 0 0 {name=M21 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 480 160 700 160 {}
 N 700 160 760 160 {}
 N 700 160 700 240 {}
@@ -182,8 +182,10 @@ N 480 340 700 340 {}
 N 700 340 860 340 {}
 N 620 270 660 270 {}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l24 lab=clk}
-T {preset, 1/0.15: holds stage low while clk is high,
-so that the first decision of each cycle is a fresh one} 520 370 0 0 0.2 0.2 {}
+T {preset, 0.42/1: holds stage low while clk is high,
+so that the first decision of each cycle is a fresh one.
+Weak, so that stage falls in about 6 ns, inside the
+9 ns reset at ff_hot, and kicks ea_out little} 520 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -330 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -330 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -190 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
