@@ -235,22 +235,22 @@ N 1920 -90 1920 340 {}
 N 1580 -240 1780 -240 {}
 N 1780 -240 1780 -330 {}
 N 1780 -330 1820 -330 {}
-N 1780 -240 1780 -90 {}
-N 1780 -90 1820 -90 {}
+N 1780 -240 1780 -190 {}
+N 1780 -190 1820 -190 {}
 N 1270 180 1740 180 {}
 N 1740 180 2310 180 {}
-N 1740 180 1740 -190 {}
-N 1740 -190 1820 -190 {}
+N 1740 180 1740 -90 {}
+N 1740 -90 1820 -90 {}
 N 1620 -330 1660 -330 {}
 C {devices/lab_pin.sym} 1620 -330 0 0 {name=l27 lab=run}
 C {devices/lab_wire.sym} 1680 -240 0 0 {name=l28 lab=armed_b}
 C {devices/lab_wire.sym} 1510 180 0 0 {name=l8 lab=run}
-T {0.42/0.15 on decision, to load
-it little, and 1/0.15 elsewhere:
-armed is set during the reset
-and cleared after the decision
-has taken pwm low, so it times
-no edge} 1290 30 0 0 0.2 0.2 {}
+T {0.42/0.15 on decision, to
+load it little, and 1/0.15
+elsewhere: armed is set
+during the reset and cleared
+after the decision has taken
+pwm low, so it times no edge} 1310 5 0 0 0.2 0.2 {}
 N 1860 -240 1990 -240 {}
 N 1990 -240 1990 280 {}
 N 1990 280 2310 280 {}
@@ -297,3 +297,5 @@ C {devices/lab_pin.sym} 4520 -10 0 0 {name=l32 lab=vss}
 C {devices/capa.sym} 4670 -40 0 0 {name=C8 m=1 value=2f}
 C {devices/lab_pin.sym} 4670 -70 0 0 {name=l33 lab=armed_b}
 C {devices/lab_pin.sym} 4670 -10 0 0 {name=l34 lab=vss}
+T {set side: run at the foot of the stack, so that the release
+cannot pull armed down through the stack's inner node} 1560 430 0 0 0.2 0.2 {}
