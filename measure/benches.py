@@ -181,8 +181,14 @@ def duty(folder, vdd):
     levels, duties, cycles = [], [], []
     for start, end, level in spans:
         levels.append(level)
-        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end, DUTY_CYCLES))
         cycles.append(len(waveform.periods(time, clk, vdd / 2, start, end)))
+        try:
+            duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end, DUTY_CYCLES))
+        except MeasurementError:
+            # a level that skips pulses has too few pwm cycles, so its duty is taken over clk's periods
+            if cycles[-1] < DUTY_CYCLES:
+                raise
+            duties.append(waveform.high_share(time, pwm, clk, vdd / 2, start, end))
     levels, duties = np.array(levels), np.array(duties)
     if min(cycles) < DUTY_CYCLES:
         raise MeasurementError(f"{min(cycles)} whole clock cycles at one control level, {DUTY_CYCLES} needed")
@@ -199,14 +205,22 @@ def duty(folder, vdd):
             counts = waveform.edges_per_period(time, pwm, clk, vdd / 2, start, end)
             skipped += int(np.count_nonzero(counts == 0))
 
-    return {
+    figures = {
         "lin_err_pct": fit.worst_deviation(levels[inside], duties[inside]),
         "min_pct": float(duties.min()),
         "max_pct": float(duties.max()),
-        "min_on_ns": shortest_pulse(time, pwm, clk, data["v(ea_out)"], data["v(xmacro.ramp)"], vdd, spans) * 1e9,
         "skipped_cycles": skipped,
         "cycles_min": min(cycles),
     }
+
+    # with no pulse below the ramp's start the minimum on-time is left unprinted, so that its row
+    # fails as not measured while the other figures still reach theirs
+    try:
+        figures["min_on_ns"] = shortest_pulse(time, pwm, clk, data["v(ea_out)"], data["v(xmacro.ramp)"],
+                                              vdd, spans) * 1e9
+    except MeasurementError as error:
+        print(f"duty: {error}", file=sys.stderr)
+    return figures
 
 
 def cycle_shifts(clean, rippled, period):

@@ -98,3 +98,14 @@ def edges_per_period(time, value, marker, level, start, stop):
     rises = crossings(time, value, level, "rise")
     return np.array([np.count_nonzero((rises > begin) & (rises <= end))
                      for begin, end in zip(bounds[:-1], bounds[1:])], dtype=int)
+
+
+def high_share(time, value, marker, level, start, stop):
+    """Share of time, in percent, that value spends above level over the whole periods of marker
+    between start and stop, so that a period with no pulse counts as 0%."""
+    bounds = crossings(time, marker, level, "rise")
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    if len(bounds) < 2:
+        raise MeasurementError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    grid = np.linspace(bounds[0], bounds[-1], 200001)
+    return float(100.0 * np.mean(np.interp(grid, time, value) > level))

@@ -52,6 +52,25 @@ def test_duty_counts_skipped_cycles_only_where_the_line_predicts_a_pulse():
     assert figures["min_on_ns"] == pytest.approx(20, abs=0.1)
 
 
+def test_duty_counts_lost_pulses_and_leaves_out_the_minimum_on_time():
+    # no pulse at all below 0.285 V; the line predicts more than 3% at 0.27, 0.275 and 0.28 V, four cycles each
+    figures = benches.duty(CASES / "duty_lost_low", VDD)
+    assert figures["skipped_cycles"] == 12
+    assert figures["min_pct"] == 0
+    assert "min_on_ns" not in figures
+    assert figures["lin_err_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_high_share_counts_a_period_without_a_pulse_as_zero():
+    # clock rises every microsecond from 0.5 us; pulses of 300 ns in three periods of four
+    time = np.linspace(0, 5e-6, 50001)
+    clk = np.where(np.mod(time - 0.5e-6, 1e-6) > 0.98e-6, VDD, 0.0)
+    pwm = np.where((np.mod(time - 0.5e-6, 1e-6) < 0.3e-6) & (time > 0.5e-6) & ((time < 2.5e-6) | (time > 3.5e-6)),
+                   VDD, 0.0)
+    assert waveform.high_share(time, pwm, clk, VDD / 2, 0, 5e-6) == pytest.approx(22.5, abs=0.1)
+    assert waveform.high_share(time, VDD - pwm, clk, VDD / 2, 0, 5e-6) == pytest.approx(77.5, abs=0.1)
+
+
 def test_duty_refuses_levels_of_fewer_than_four_cycles():
     with pytest.raises(MeasurementError):
         benches.duty(CASES / "duty_short_hold", VDD)

@@ -83,10 +83,10 @@ def stepped(levels, changes, stop):
     return time, value
 
 
-def duty_case(name, bend=0.0, hold=7e-6, skips=()):
+def duty_case(name, bend=0.0, hold=7e-6, skips=(), lost_below=0.0):
     """The duty bench's levels on an ideal modulator with a window of 0.25 to 0.75 V at 1 MHz, a reset
-    of 15 ns and a minimum on-time of 20 ns; bend raises the duty at 0.50 V, and skips drops the
-    pulse of the third period at each level listed."""
+    of 15 ns and a minimum on-time of 20 ns; bend raises the duty at 0.50 V, skips drops the
+    pulse of the third period at each level listed, and every pulse is lost at levels below lost_below."""
     period, reset, minimum = 1e-6, 15e-9, 20e-9
     levels = [0.20] + [0.25 + 0.005 * k for k in range(10)] + [0.30 + 0.05 * k for k in range(12)]
     changes = [12e-6 + hold * k for k in range(1, len(levels))]
@@ -102,7 +102,7 @@ def duty_case(name, bend=0.0, hold=7e-6, skips=()):
         changed = [change for change in changes if change < release]
         skipped = any(abs(level - skip) < 1e-9 for skip in skips) and changed and \
             round((release - changed[-1]) / period) == 3
-        widths.append(0.0 if skipped else width)
+        widths.append(0.0 if skipped or level < lost_below - 1e-9 else width)
     record = sawtooth_record(releases, widths, stop, (control_time, control), reset)
     record["v(control_source)"] = record.pop("v(ea_inp)")
     write(HERE / name / "duty.txt", record)
@@ -212,6 +212,7 @@ if __name__ == "__main__":
     duty_case("duty_bend", bend=1.8)
     duty_case("duty_skip", skips=(0.255, 0.285))
     duty_case("duty_short_hold", hold=5e-6)
+    duty_case("duty_lost_low", lost_below=0.285)
     chatter_case("chatter_clean")
     chatter_case("chatter_mixed", extra_at=(0.40,), missing_at=(0.60,))
     startup_case("startup_clean", False)
