@@ -36,7 +36,7 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
      - two-stage Miller OTA, used as a follower in every bench
      - schematic
    * - pwm_comp
-     - OTA comparator with a gain stage and the output gate that holds pwm low during reset and until bias_ok
+     - OTA comparator with a gain stage preset while the reset switch is on, the armed latch, and the output gate that holds pwm low during reset and until bias_ok
      - schematic
 
 Operation
@@ -48,7 +48,7 @@ The integrator charges the ramp capacitor C with IB3, which vfs sets. C sits bet
 
 so f ≈ IB3/(C·R2·IB2) follows IB3 linearly. The window IB2·R2 is a resistor ratio times vref, and the bias bank takes from IB2 a current that rises with temperature, so that IB2·R2 falls at the rate IB3 = vfs/RFS falls. The frequency then holds over temperature without a trim. A copy of IFS/8 is also taken out of IB2, which shrinks the window as IB3 rises and cancels part of the fixed trip delay and reset in each period.
 
-pwm is high while the ramp is below ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on.
+pwm rises as the reset switch opens and falls once the ramp rises above ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. A latch in the comparator lets pwm fall once a period: it is armed while the switch is on and cleared by the comparator's first decision that the ramp is above ea_out, so a disturbance on ea_out cannot start a second pulse. While the switch is on, the comparator's gain stage is held at 'ramp below', so that the first decision of each period is a fresh one and not the previous period's. With ea_out below the ramp's start, pwm therefore still makes one short pulse a period, the comparator's own response, which sets the minimum on-time. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on.
 
 Ports
 -----
@@ -76,7 +76,7 @@ Ports
      - 0.25 to 0.75 V, compensation node
    * - pwm
      - out
-     - CMOS, high while the ramp is below ea_out
+     - CMOS, high from the release of the reset until the ramp first rises above ea_out
    * - clk
      - out
      - CMOS, high while the reset switch is on
@@ -289,6 +289,47 @@ Start-up
 
 Power-up at tt with vdd, vref and vfs ramped together in 10 us, from the startup bench of the fresh-clone run of 3c8ebb3. pwm stays low until bias_ok rises, 10.5 us after the start, and the first pulse begins with the first ramp as the reset is released.
 
+PWM latch
+---------
+
+The buck's switching couples into ea_out, and a plain comparator then trips several times in a period. The chatter bench couples a 3.7 MHz square wave of full swing into ea_out through 40 fF, which made the plain comparator of 6694989 raise pwm twice in some periods at each of 30, 50 and 70% duty at tt. With the armed latch, pwm rises once in every period at every level and corner. The duty bench steps the control by 5 mV just above v0, where the minimum on-time shows. The figures below come from ``signoff sim`` of the chatter and duty benches at each corner at 3c06c13, with the sawtooth core extracted and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - most pwm rising edges in one period, disturbance on ea_out
+     - one_pulse
+     - at most 1
+     - 1
+     - 1
+     - 1
+   * - fewest pwm rising edges in one period, disturbance on ea_out
+     - one_pulse_kept
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - minimum on-time, ea_out below the ramp's start
+     - min_on_time
+     - at most 30 ns
+     - 5.77 ns
+     - 5.22 ns
+     - 5.35 ns
+   * - cycles with no pulse where the duty line predicts more than 3%
+     - no_skip
+     - at most 0
+     - 0
+     - 0
+     - 0
+
+The minimum on-time is also the lowest duty that the macro makes, 0.62% at tt, which now sets duty_span_low. From 0.30 to 0.85 V of control the duty at tt lies within 0.11% abs of the plain comparator's in the same bench. Below 0.29 V the plain comparator's pulses came late or not at all, as its previous decision outlasted the reset: at 0.27 V it gave 0% and the latch gives 3.05%.
+
 Mismatch
 --------
 
@@ -419,8 +460,8 @@ The origin is the circuit of "A Pulse Width Modulation Circuit using CMOS OTA" (
      - two-stage Miller OTA with an nfet output stage
      - gain above 55 dB with a stable follower, and an output referred to vss for supply rejection
    * - comparator output drives the switch directly
-     - OTA comparator with a gain stage and an output gate that holds pwm low while the switch is on and until bias_ok
-     - a stalled or unbiased modulator must never hold the high-side switch on
+     - OTA comparator with a gain stage, preset while the switch is on, an armed latch that allows one pulse a period, and an output gate that holds pwm low while the switch is on and until bias_ok
+     - a stalled or unbiased modulator must never hold the high-side switch on, and a disturbance on ea_out must never switch the buck twice in a period
    * - R2 and C assumed free of temperature
      - IB2 drawn as a·IREF less a current that rises with temperature
      - res_high_po's coefficient would otherwise lose about 6% of the frequency at 125 C

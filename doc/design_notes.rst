@@ -139,3 +139,38 @@ Operating point of OTA1's noise run
 -----------------------------------
 
 In the first noise run of OTA1, R0 and the v0 decoupling were taken from the sawtooth level with their vss node unconnected at the top of the deck, so v0 sat at 1.31 V and VH at 1.59 V, and OTA1 was biased far from the point that it sees. The pedestal is now placed in a subcircuit of its own with vss on ground, and the bench fails unless v0 and VH at the noise operating point lie within 10 mV of the sawtooth run's, and ea_out in the comparator's noise run within 1 mV of the follower's. OTA1's input-referred noise at tt went from 127 to 251 uV rms with the fix.
+
+Chatter of the plain comparator
+-------------------------------
+
+The chatter bench couples a 3.7 MHz square wave of full swing into ea_out through 40 fF. With the comparator of 6694989, whose pwm was its decision gated by bias_ok and clk, pwm rose twice in some periods at each of the 30, 50 and 70% levels: chatter.edges_max was 2 and chatter.edges_min 1 at tt (``signoff sim signoff/pwm_mod.toml chatter --corner tt -j 1 --samples 0``, run in a checkout of 6694989 with the bench and its measurement added), and the same at ss_cold and ff_hot. With 15 fF the comparator's delay filtered every spike out, and with 25 fF one period of 21 had a second pulse. pwm is now the output of a latch that is armed while clk is high and cleared by the comparator's first decision 'ramp above', so edges_max and edges_min are both 1 at tt, ss_cold and ff_hot.
+
+Stale decision at the release
+-----------------------------
+
+A latch set at the release would have lost the low-duty pulses of the plain comparator. In a run by hand of the macro deck at ff_hot with the control at 0.31 V and the comparator's nodes saved, decision was still at 0.12 to 0.14 V at each release and crossed half the supply 11.6 ns after clk rose, while clk was high for 9.1 to 9.5 ns. The comparator's gain stage is now pulled low while clk is high, and decision crosses half the supply 5.5 to 5.7 ns after clk rises. The planted fault tests/faults/comparator_no_preset.patch leaves the preset out, and the duty bench then counts skipped cycles.
+
+Kick of the preset into ea_out
+------------------------------
+
+With a 1/0.15 preset the ripple bench refused its run at ff_hot ("6 control levels found in the clean run, 3 expected"). The preset pulled stage down in under a nanosecond, and through the input pfet M4, which enters triode as its drain falls, ea_out dipped by 104 mV against 60 mV with the plain comparator, and ea_inp by 1.8 mV against 0.5 mV. The bench took those dips for control steps. The preset is now 0.42/1, which gives dips of 81 to 87 mV on ea_out and 0.8 to 1.1 mV on ea_inp, and still brings decision up within the shortest reset. All figures are from runs by hand of the macro deck at ff_hot with the control at 0.31 V.
+
+Control levels of the duty bench
+--------------------------------
+
+The duty bench with its 5 mV steps first found its levels on ea_inp, with a jump threshold scaled to the step. With the latch at tt it refused its run ("control level 0.200 V is held for 3.46e-06 s only"), because the kick of each reset into ea_inp crossed that threshold. The duty and chatter benches now read their levels at the control source, ahead of its 1 kohm.
+
+Armed latch flipped by the release
+----------------------------------
+
+With the clear side of the armed latch at 0.42/0.15, to load the decision node less, the ripple bench at ff_hot lost one pulse at the 10% level at the 90 degree phase, and ripple_duty read 5.70%. A run by hand of that phase showed decision high and stage low at the release, but armed falling from 1.95 to 0.2 V within half a nanosecond as clk fell. The run transistor sat at the top of the set side's pull-down stack, so the release joined armed to the stack's inner node, which the previous reset had discharged, and the latch flipped. run now sits at the foot of the stack, next to vss, and the same run keeps armed above 1.95 V after every release.
+
+Duty figures with lost pulses
+-----------------------------
+
+The planted fault without the preset gave no duty figure at all at ff_hot ("1 whole cycles between 8.051e-05 and 8.46e-05 s, 4 needed"), because levels that skip pulses have too few pwm cycles, and no pulse followed a release with ea_out below the ramp's start. Such a level's duty is now taken as pwm's high time over clk's whole periods, and the minimum on-time alone is left unprinted, so that min_on_time fails as not measured while no_skip gets its figure. The fault's run at ff_hot then counts 25 skipped cycles.
+
+Ripple at ss_cold and ff_hot with the latch
+-------------------------------------------
+
+ripple_duty at 3c06c13 reads 0.165% at tt, 0.436% at ss_cold and 0.392% at ff_hot, against 0.156, 0.374 and 0.324% at 6694989. The row is met at every corner, but it has lost 49% of its margin at ss_cold and 38% at ff_hot. The 20 MHz amplitudes at VH, v0 and ea_out are unchanged to within 0.01 mV. Over all judged cycles of the four phases, the rms of the cycle-by-cycle shifts went from 0.157 to 0.167% at ss_cold and stayed at 0.147% at ff_hot, and the worst cycle at ff_hot moved from the 90% level to that level's tail while the 10% level improved from 0.298 to 0.220%. The figure is the largest of 33 shifts at ss_cold and of 81 at ff_hot, and at ss_cold only two whole cycles are judged at the 50% and 90% levels of some phases, so it moves by several hundredths with any change of edge timing. The latch's first drawing, with its clear side at 1/0.15, read 0.448% at ff_hot. No fix has been found yet, and the loss of margin stands open.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
+The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, P1 to P4 in the plan that followed it, and M1 and G6 in the review of the plan for the modes, by reading it against signoff's rules and the landed decks. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - medium
      - The sawtooth cell's schematic key lists sawtooth.spice with the Schmitt trigger and integrator netlists, and its row core_retrace has a deck that includes the vtoi and bias bank netlists itself.
      - core_retrace in signoff/sawtooth.toml
+   * - M1
+     - The comparator's delay at mid-window (21 to 26 ns) is longer than the reset (12 to 17 ns), so at low duty its decision from the previous cycle still says 'ramp above' when the switch opens. A latch set at the release would skip each such pulse, 6.5% duty at the 0.30 V control point at ff_hot.
+     - high
+     - The comparator's gain stage is pulled low while clk is high, so that the first decision of each cycle is a fresh one. The minimum on-time is then the comparator's response, and the duty bench steps its control by 5 mV just above v0.
+     - duty (min_on_time, no_skip) and chatter (one_pulse, one_pulse_kept) at every corner, and the planted fault ``tests/faults/comparator_no_preset.patch``
+   * - G6
+     - Each control level of the duty bench judged about 4 us, which holds two whole cycles only above about 750 kHz. A mismatch sample at 731 kHz at ss_cold gave one whole cycle at the 0.50 V level and no value.
+     - medium
+     - The bench measures the period at its corner and holds each level for the follower's settling and 5.5 periods. The measurement refuses a level of fewer than four whole cycles and prints the fewest as duty.cycles_min.
+     - duty (duty_linearity, duty_span_low, duty_span_high) at every corner

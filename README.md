@@ -13,7 +13,7 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
  ea_inp, ea_inn ─► error_amp ─ ea_out ─► pwm_comp ─► pwm
 ```
 
-The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm is high while the ramp is below ea_out. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up.
+The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm rises as the reset switch opens and falls at the comparator's first decision that the ramp is above ea_out, through a latch that allows one pulse a period. The comparator's gain stage is preset while the switch is on, so that the first decision of each period is a fresh one. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up.
 
 ## Results
 
@@ -47,6 +47,8 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 3c8e
 
 Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. The model printed 1005.6, 766.5 and 1340.4 kHz at the nominal setting, against 1007.6, 767.9 and 1346.7 kHz on transistors. All four planted faults were caught in the same run: the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level (model_agreement, 80.07% at tt) and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 18,406 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.376% at tt, 1.335% at ss_cold and 1.786% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings.
 
+The pwm latch came after that run, with its own rows one_pulse, one_pulse_kept, min_on_time and no_skip at every corner and a fifth planted fault, the comparator without its preset (no_skip, 25 skipped cycles at ff_hot). Their figures from `signoff sim` of the chatter and duty benches at 3c06c13 are given in doc/datasheet.rst. In the same runs ripple_duty read 0.165, 0.436 and 0.392% at tt, ss_cold and ff_hot, still met but with less margin than in the table above at ss_cold and ff_hot, as doc/design_notes.rst records.
+
 The locked goal on model.jitter_ps stays open in signoff/pending, because signoff's goals check looks a goal's figure up among the rows' figures only and reports it as not measured. The own stretch row jitter_estimate prints the same figure in its stead. The jitter is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 doc/datasheet.rst gives the electrical characteristics, the model, the plots and the porting from the original circuit. The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, the rows at the crossings in doc/crossings.rst, and the model's records over the whole control and setting ranges in doc/model.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
@@ -60,7 +62,7 @@ doc/datasheet.rst gives the electrical characteristics, the model, the plots and
 | vfs | in | 0.40 V for 1 MHz at tt, 0.06 to 0.60 V |
 | ea_inp, ea_inn | in | 0.25 to 0.75 V |
 | ea_out | out | 0.25 to 0.75 V, compensation node |
-| pwm | out | CMOS, high while the ramp is below ea_out |
+| pwm | out | CMOS, high from the release of the reset until the ramp first rises above ea_out |
 | clk | out | CMOS, high during retrace |
 
 ## Use
