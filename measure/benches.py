@@ -21,6 +21,7 @@ DUTY_TAIL = 4e-6
 DUTY_FIRST = 12e-6
 DUTY_STEP = 0.005
 DUTY_CYCLES = 4
+
 RIPPLE_FREQUENCY = 20e6
 POWER_UP_ORDERS = ("together", "reference_late", "reference_first", "setting_late")
 
@@ -139,16 +140,16 @@ def duty_spans(time, control, first=BIAS_UP, tail=DUTY_TAIL, step=0.02):
     return spans
 
 
-def duty_transfer(time, pwm, control, vdd, first=BIAS_UP, tail=DUTY_TAIL, step=0.02, cycles=2):
+def duty_transfer(time, pwm, control, vdd):
     """Steady duty at each held control level, after a settling time.
 
-    By default only the last part of a level is taken, so that the first level, held until the
-    bias is up at the slow corners, leaves out the pulses of the start-up.
+    Only the last part of a level is taken, so that the first level, held until the bias is up at
+    the slow corners, leaves out the pulses of the start-up.
     """
     levels, duties = [], []
-    for start, end, level in duty_spans(time, control, first, tail, step):
+    for start, end, level in duty_spans(time, control):
         levels.append(level)
-        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end, cycles))
+        duties.append(waveform.steady_duty(time, pwm, vdd / 2, start, end))
     return np.array(levels), np.array(duties)
 
 
