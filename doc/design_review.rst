@@ -122,3 +122,13 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - high
      - Once vdd is seen good, the supply detector shorts the top unit of its divider, which gives about 135 mV of hysteresis with the rising threshold near 1.35 V. The gate of bias_ok reads a copy of that switch rather than the comparator.
      - uvlo (uvlo_clean, uvlo_rise, uvlo_hysteresis) at the three corners, and the planted fault ``tests/faults/uvlo_no_hysteresis.patch``
+   * - G6
+     - Each control level of the duty bench judged about 4 us, which holds two whole cycles only above about 750 kHz. A mismatch sample at 731 kHz at ss_cold gave one whole cycle at the 0.50 V level and no value.
+     - medium
+     - The bench measures the period at its corner and holds each level for the follower's settling and 5.5 periods. The measurement refuses a level of fewer than four whole cycles and prints the fewest as duty.cycles_min.
+     - duty (duty_linearity, duty_span_low, duty_span_high) at every corner
+   * - M1
+     - The comparator's delay at mid-window (21 to 26 ns) is longer than the reset (12 to 17 ns), so at low duty its decision from the previous cycle still says 'ramp above' when the switch opens. A latch set at the release would skip each such pulse, 6.5% duty at the 0.30 V control point at ff_hot.
+     - high
+     - The comparator's gain stage is pulled low while clk is high, so that the first decision of each cycle is a fresh one. The minimum on-time is then the comparator's response, and the duty bench steps its control by 5 mV just above v0.
+     - duty (min_on_time, no_skip) and chatter (one_pulse, one_pulse_kept) at every corner, and the planted fault ``tests/faults/comparator_no_preset.patch``

@@ -88,3 +88,24 @@ def amplitude_at(time, value, frequency, start, periods):
     sample = np.interp(grid, time, value)
     phase = 2 * np.pi * frequency * (grid - start)
     return float(2 * abs(np.mean(sample * np.exp(-1j * phase))))
+
+
+def edges_per_period(time, value, marker, level, start, stop):
+    """Rising edges of value in each whole period of marker, from one rising edge of marker to the
+    next, between start and stop."""
+    bounds = crossings(time, marker, level, "rise")
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    rises = crossings(time, value, level, "rise")
+    return np.array([np.count_nonzero((rises > begin) & (rises <= end))
+                     for begin, end in zip(bounds[:-1], bounds[1:])], dtype=int)
+
+
+def high_share(time, value, marker, level, start, stop):
+    """Share of time, in percent, that value spends above level over the whole periods of marker
+    between start and stop, so that a period with no pulse counts as 0%."""
+    bounds = crossings(time, marker, level, "rise")
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    if len(bounds) < 2:
+        raise MeasurementError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    grid = np.linspace(bounds[0], bounds[-1], 200001)
+    return float(100.0 * np.mean(np.interp(grid, time, value) > level))
