@@ -39,13 +39,18 @@ for matching} 1835 -385 0 0 0.2 0.2 {}
 T {18/8: 9/8 of IREF before
 the correction is taken off} 1835 215 0 0 0.2 0.2 {}
 T {100 kohm with C1:
-pole at 1.6 MHz} 1995 -235 0 0 0.2 0.2 {}
+pole at 1.6 MHz. Body on vdd,
+so that its capacitance holds
+the gate line to vdd too} 1995 -235 0 0 0.2 0.2 {}
 T {body on its own source so its
 drain junction does not couple
 vdd into the threshold} 2350 -205 0 1 0.2 0.2 {}
 T {a fifth of the unit, so it
 sits about one overdrive
 lower} 2575 -385 0 0 0.2 0.2 {}
+T {the cascode's gate takes the
+filtered line, body on vdd, so
+its overlap sees no ripple} 2745 -215 0 0 0.2 0.2 {}
 T {eight units of 4/4} 3015 -385 0 0 0.2 0.2 {}
 T {13/32 of the diode, IB3 = 0.41 IFS, so that
 the drawn ramp with its MIM fringe runs at 1 MHz} 3495 -385 0 0 0.2 0.2 {}
@@ -148,7 +153,7 @@ N 1820 -240 1820 150 {lab=window}
 N 1820 210 1820 260 {lab=vss}
 N 1820 180 1820 210 {lab=vss}
 N 1820 -240 1980 -240 {lab=window}
-N 1960 -270 1920 -270 {lab=vss}
+N 1960 -270 1920 -270 {lab=vdd}
 N 1980 -300 1980 -320 {lab=window_filtered}
 N 1980 -320 2120 -320 {lab=window_filtered}
 N 2120 -380 2120 -500 {lab=vdd}
@@ -165,20 +170,20 @@ N 2360 -345 2360 -280 {lab=ib2_cascode}
 N 2360 -250 2360 -280 {lab=ib2_cascode}
 N 2360 -220 2360 -160 {lab=ib2}
 N 2360 -160 2440 -160 {lab=ib2}
-N 2400 -250 2480 -250 {lab=cascode}
-N 2480 -250 2560 -250 {lab=cascode}
+N 2400 -250 2480 -250 {lab=cascode_filtered}
 N 2560 -450 2560 -500 {lab=vdd}
 N 2560 -420 2560 -450 {lab=vdd}
 N 2520 -420 2520 -360 {lab=cascode}
 N 2520 -360 2560 -360 {lab=cascode}
 N 2560 -390 2560 -360 {lab=cascode}
-N 2560 -360 2560 -250 {lab=cascode}
+N 2560 -360 2560 -300 {lab=cascode}
+N 2560 -300 2560 -250 {lab=cascode}
 N 2560 -250 2560 -200 {lab=cascode}
 N 2560 -200 2560 150 {lab=cascode}
 N 2560 210 2560 260 {lab=vss}
 N 2560 180 2560 210 {lab=vss}
 N 2560 -200 2720 -200 {lab=cascode}
-N 2700 -230 2660 -230 {lab=vss}
+N 2700 -230 2660 -230 {lab=vdd}
 N 2720 -260 2720 -280 {lab=cascode_filtered}
 N 2720 -280 2800 -280 {lab=cascode_filtered}
 N 2800 -280 2840 -280 {lab=cascode_filtered}
@@ -194,7 +199,7 @@ N 3000 -360 3000 -240 {lab=frequency}
 N 3000 -240 3000 0 {lab=frequency}
 N 3000 0 3000 150 {lab=frequency}
 N 3000 -240 3160 -240 {lab=frequency}
-N 3140 -270 3100 -270 {lab=vss}
+N 3140 -270 3100 -270 {lab=vdd}
 N 3160 -300 3160 -320 {lab=frequency_filtered}
 N 3160 -320 3300 -320 {lab=frequency_filtered}
 N 3300 -380 3300 -500 {lab=vdd}
@@ -462,16 +467,16 @@ C {devices/lab_pin.sym} 1440 60 0 1 {name=l2 lab=vss}
 C {devices/lab_wire.sym} 1340 120 0 0 {name=l3 lab=degeneration}
 C {devices/lab_wire.sym} 1700 -260 0 0 {name=l4 lab=window}
 C {devices/lab_pin.sym} 1780 180 0 0 {name=l5 lab=iref}
-C {devices/lab_pin.sym} 1920 -270 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 1920 -270 0 0 {name=l6 lab=vdd}
 C {devices/lab_wire.sym} 2240 -390 0 0 {name=l7 lab=window_filtered}
 C {devices/lab_wire.sym} 2330 -345 0 0 {name=l8 lab=ib2_cascode}
-C {devices/lab_wire.sym} 2480 -250 0 0 {name=l9 lab=cascode}
+C {devices/lab_wire.sym} 2480 -250 0 0 {name=l9 lab=cascode_filtered}
 C {devices/lab_pin.sym} 2520 180 0 0 {name=l10 lab=iref}
-C {devices/lab_pin.sym} 2660 -230 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 2660 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_wire.sym} 2800 -280 0 0 {name=l12 lab=cascode_filtered}
 C {devices/lab_pin.sym} 2960 180 0 0 {name=l13 lab=ifs}
 C {devices/lab_wire.sym} 3000 0 0 0 {name=l14 lab=frequency}
-C {devices/lab_pin.sym} 3100 -270 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 3100 -270 0 0 {name=l15 lab=vdd}
 C {devices/lab_wire.sym} 3420 -390 0 0 {name=l16 lab=frequency_filtered}
 C {devices/lab_pin.sym} 3720 -420 0 0 {name=l17 lab=correction}
 C {devices/lab_pin.sym} -100 600 0 0 {name=l18 lab=vdd}
@@ -530,3 +535,4 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 4240 180 0 0 {name=M41 W=4 L=4 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 4000 -420 0 0 {name=l68 lab=frequency_filtered}
 C {devices/lab_pin.sym} 4260 0 0 1 {name=l69 lab=ib2}
 C {devices/lab_wire.sym} 4130 120 0 0 {name=l70 lab=ib3_copy}
+C {devices/lab_wire.sym} 2560 -300 0 0 {name=l71 lab=cascode}
