@@ -180,7 +180,7 @@ proc logic {name device row w net_gate net_drain} {
 set bar(P) 0.0
 set tracks {
     nbias tail ib3 steer ib2 cascode sink threshold tap trip tripb ramp v0 reset resetb
-    request hold_source hold bias_ok clk decision stage mirror request_series
+    request hold_source hold bias_ok clk decision stage mirror request_series quiet_well
 }
 set pitch 0.8
 set bar(N) [expr {$bar(P) - 1.1 - $pitch * ([llength $tracks] - 1) - 1.1}]
@@ -213,6 +213,31 @@ set x_hold_via [expr {$x_hold_cap - 1.0}]
 rect m4 [expr {$x_hold_via - 0.2}] [expr {$y_hold_cap + 3.0}] [expr {$x_hold_via + 0.2}] $track(hold)
 via3 $x_hold_via $track(hold)
 lappend reach [list hold $x_hold_via]
+
+# well filter left of the hold capacitor: the resistor's top end takes vdd from the P bar by m2
+set well_length 34.0
+set x_well_res [expr {$x_hold_cap - 3.6 - 1.5 - 0.74}]
+set y_well_res [expr {$bar(N) - $well_length / 2.0 - 2.645}]
+place xwell_resistor sky130_fd_pr__res_high_po_0p35 $x_well_res $y_well_res l $well_length \
+    viagt 100 viagb 100
+set y_well_top [expr {$y_well_res + $well_length / 2.0 + 1.0}]
+via1 $x_well_res $y_well_top
+via1 $x_well_res [expr {$bar(P) - 0.15}]
+rect m2 [expr {$x_well_res - 0.14}] $y_well_top [expr {$x_well_res + 0.14}] [expr {$bar(P) - 0.15}]
+stub quiet_well $x_well_res [expr {$y_well_res - $well_length / 2.0 - 1.0}] -1.2
+
+set x_well_cap [expr {$x_well_res - 0.74 - 2.0 - 16.0}]
+set y_well_cap [expr {$bar(N) - 3.7 - 15.0}]
+place xwell_cap sky130_fd_pr__cap_mim_m3_1 $x_well_cap $y_well_cap w 30 l 30
+set x_well_ground [expr {$x_well_cap + 15.6}]
+via2 $x_well_ground $y_well_cap
+rect m2 [expr {$x_well_ground - 0.14}] $y_well_cap [expr {$x_well_ground + 0.14}] $bar(N)
+via1 $x_well_ground $bar(N)
+set x_well_via [expr {$x_well_cap - 1.0}]
+rect m4 [expr {$x_well_via - 0.2}] [expr {$y_well_cap + 14.0}] [expr {$x_well_via + 0.2}] \
+    $track(quiet_well)
+via3 $x_well_via $track(quiet_well)
+lappend reach [list quiet_well $x_well_via]
 
 set cursor(N) [expr {$x_pedestal + $rw_pedestal + 0.5}]
 set x_hold_res [expr {$cursor(N) + 0.74}]
@@ -351,7 +376,12 @@ stub v0 [lindex $columns 1] [expr {$y - 0.5}] 1.5
 set x_rows $cursor(N)
 
 # the matched P arrays end over the switch, next to the ramp capacitor
-set cursor(P) [expr {max($cursor(P), $x_rows - 36.6)}]
+set cursor(P) [expr {max($cursor(P), $x_rows - 40.6)}]
+
+# OTA2 steering pair and OTA1 input pair share a well of their own, on quiet_well
+set well_gap 2.0
+set cursor(P) [expr {$cursor(P) + $well_gap}]
+set x_quiet_left $cursor(P)
 
 # OTA2 steering pair M13 and M14, common centroid between dummies
 mos xschmitt_m1314 sky130_fd_pr__pfet_01v8_lvt P 5 0.5 6 0
@@ -365,6 +395,9 @@ array_pins xschmitt_m34 {
     d {threshold tail mirror} {ramp tail stage} {ramp tail stage} {threshold tail mirror}
     {threshold mirror tail} {ramp stage tail} {ramp stage tail} {threshold mirror tail} d
 }
+set x_quiet_right [expr {$cursor(P) - 0.5}]
+set cursor(P) [expr {$cursor(P) + $well_gap}]
+stub quiet_well [lindex [get xschmitt_m1314 fingers] 0] [expr {$bar(P) - 0.15}]
 
 # OTA3 pair M6 (ramp) and M7 (v0) between dummies
 mos xintegrator_m67 sky130_fd_pr__pfet_01v8_lvt P 2 0.5 4 0
@@ -445,8 +478,19 @@ foreach net $tracks {
 }
 
 # supply bars along the rings on the channel side
-rect m1 $x_start_p [expr {$bar(P) - 0.4}] [expr {$cursor(P) - 0.5}] [expr {$bar(P) + 0.115}]
-rect m1 [expr {$x_hold_ground - 0.2}] [expr {$bar(N) - 0.115}] [expr {$x_decouple_via + 0.2}] \
+set gap [expr {$well_gap / 2.0}]
+rect m1 [expr {$x_well_res - 0.3}] [expr {$bar(P) - 0.4}] [expr {$x_quiet_left - $gap}] [expr {$bar(P) + 0.115}]
+rect m1 $x_quiet_left [expr {$bar(P) - 0.4}] $x_quiet_right [expr {$bar(P) + 0.115}]
+rect m1 [expr {$x_quiet_right + $gap}] [expr {$bar(P) - 0.4}] [expr {$cursor(P) - 0.5}] [expr {$bar(P) + 0.115}]
+# vdd crosses the quiet segment on m3, in the gaps between the wells
+set y_jump [expr {$bar(P) - 0.15}]
+foreach x [list [expr {$x_quiet_left - $gap - 0.3}] [expr {$x_quiet_right + $gap + 0.3}]] {
+    via1 $x $y_jump h
+    via2 $x $y_jump
+}
+rect m3 [expr {$x_quiet_left - $gap - 0.47}] [expr {$y_jump - 0.19}] [expr {$x_quiet_right + $gap + 0.47}] \
+    [expr {$y_jump + 0.19}]
+rect m1 [expr {$x_well_ground - 0.2}] [expr {$bar(N) - 0.115}] [expr {$x_decouple_via + 0.2}] \
     [expr {$bar(N) + 0.4}]
 
 # ports
@@ -465,7 +509,7 @@ foreach net {ib2 ib3 nbias bias_ok ramp v0 clk threshold} {
     incr index
 }
 
-puts "rows end at $x_rows, P row from $x_start_p to $cursor(P), N row to $cursor(N), clashes $clash"
+puts "quiet well from $x_quiet_left to $x_quiet_right, rows end at $x_rows, P row from $x_start_p to $cursor(P), N row to $cursor(N), clashes $clash"
 select top cell
 gds write sawtooth
 quit -noprompt

@@ -55,7 +55,7 @@ N 730 -230 730 -200 {}
 C {devices/lab_wire.sym} 730 -230 0 0 {name=l1 lab=tail}
 N 410 -170 570 -170 {}
 N 730 -170 570 -170 {}
-C {devices/lab_pin.sym} 570 -170 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 570 -170 0 0 {name=l2 lab=quiet_well}
 N 770 -170 870 -170 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 430 270 0 1 {name=M5 W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {3/2: short loads keep the mirror pole fast,
@@ -139,7 +139,7 @@ N -910 -300 -910 -330 {}
 N -300 -300 -300 -330 {}
 N -910 -270 -600 -270 {}
 N -300 -270 -600 -270 {}
-C {devices/lab_pin.sym} -600 -270 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} -600 -270 0 0 {name=l7 lab=quiet_well}
 N -950 -270 -1000 -270 {}
 C {devices/lab_pin.sym} -1000 -270 0 0 {name=l8 lab=clkb}
 N -260 -270 -220 -270 {}
@@ -210,3 +210,24 @@ N 0 160 310 160 {}
 N 310 160 310 -170 {}
 N 0 160 0 220 {}
 N 0 220 40 220 {}
+T {well filter} 2480 -520 0 0 0.3 0.3 {}
+T {wells on a filtered copy of vdd: vdd ripple on
+the wells reached the threshold through the pair's
+gate-to-body capacitance and OTA2's junctions} 420 -100 0 0 0.2 0.2 {}
+T {the steering wells share the
+pair's filtered well} -760 -230 0 0 0.2 0.2 {}
+T {0.35/34: about 34 kohm, as long as R0.
+The wells draw no current} 2630 -345 0 0 0.2 0.2 {}
+T {30 x 30: about 1.8 pF, pole
+near 2.6 MHz} 2630 -195 0 0 0.2 0.2 {}
+N 2120 -440 2600 -440 {}
+N 2120 340 2600 340 {}
+N 2600 -440 2600 -360 {}
+N 2600 -300 2600 -240 {}
+N 2600 -240 2600 -210 {}
+N 2600 -150 2600 340 {}
+N 2580 -330 2540 -330 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 -330 0 0 {name=R17 W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -180 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 2600 -240 0 0 {name=l15 lab=quiet_well}
+C {devices/lab_pin.sym} 2540 -330 0 0 {name=l16 lab=vss}
