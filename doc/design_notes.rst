@@ -139,3 +139,28 @@ Operating point of OTA1's noise run
 -----------------------------------
 
 In the first noise run of OTA1, R0 and the v0 decoupling were taken from the sawtooth level with their vss node unconnected at the top of the deck, so v0 sat at 1.31 V and VH at 1.59 V, and OTA1 was biased far from the point that it sees. The pedestal is now placed in a subcircuit of its own with vss on ground, and the bench fails unless v0 and VH at the noise operating point lie within 10 mV of the sawtooth run's, and ea_out in the comparator's noise run within 1 mV of the follower's. OTA1's input-referred noise at tt went from 127 to 251 uV rms with the fix.
+
+Supply ripple at VH from the wells of OTA1 and OTA2
+---------------------------------------------------
+
+The ripple bench printed 1.86, 2.43 and 1.70 mV of 20 MHz ripple at VH at tt, ss_cold and ff_hot, against the 0.7 mV that the budget allows, and 0.51 to 0.61 mV at v0 against 0.5 mV. An AC analysis from vdd to the threshold node on the operating point (ramp held at 0.30 V through an inductor, each block on a supply of its own, extracted core) gave 1.78 mV at tt, 1.55 mV of it from the core's own supply and 0.23 mV from the bias bank. OTA1's input pair and OTA2's steering pair sat in n-wells on vdd. While the ramp is low, M3 is off, and its gate-to-body capacitance coupled the well into the threshold node. The steering pair's junctions coupled it into the threshold node and into ib2, and its body effect moved ib2 by 1.7 mV. Both pairs now share a well of their own on quiet_well, which takes vdd through 34 kohm of res_high_po and is held to vss by 1.8 pF of MIM. The DC operating point is unchanged. With the bias bank's change below, the ripple bench gives 0.55, 1.02 and 0.51 mV at VH and 0.24, 0.36 and 0.24 mV at v0 at tt, ss_cold and ff_hot. A well tied to the steering pair's common source was tried first and was worse, because the off switch's gate sits at vdd and its gate-to-body capacitance then drove ib2.
+
+IB2 cascode gate filter left unconnected
+----------------------------------------
+
+In the bias bank, R3 and C2 filtered the cascode's gate line into a node that nothing used, and the cascode M12 took its gate from the diode directly. The filtered line now drives M12. The gate-line filter resistors R2, R3 and R4 had their bodies on vss, so their capacitance to the body pulled each filtered line towards vss. In the AC analysis at ss_cold, a filter resistor twice as long raised the bias bank's share of VH's ripple from 0.39 to 0.46 mV. Their bodies are now on vdd. Together the two changes lowered the bias bank's share from 0.48 to 0.33 mV at ss_cold.
+
+OTA3's well left floating in the drawn core
+-------------------------------------------
+
+Once the quiet well was cut out of the P row, LVS reported a well with two pfet bodies on no net. The P row's rings had reached vdd only through one merged n-well, not through the supply bar, so OTA3's pair beyond the quiet well lost its supply. vdd now crosses the quiet segment on metal 3 in the gaps between the wells. The patch of the planted crossed-pair fault was regenerated for the new line numbers.
+
+VH's ripple at ss_cold
+----------------------
+
+With the wells filtered, VH's ripple at ss_cold is still about 1.0 mV in the ripple bench. Two paths remain, from AC analyses at that corner. IB2's source has little headroom at 1.62 V and −40 C: M11 runs with 0.40 V across it against a saturation voltage of 0.34 V, so the cascode's channel-length modulation moves M11's drain by 2.1 mV and IB2 by about 26 nA, which is 0.33 mV at VH. While the ramp is low, OTA1's output is saturated and its tail current has no path, so the tail source M2 falls into triode and the tail follows vdd by about 4 mV. M3's gate carries that into the threshold node. Neither is fixed. A cascode diode of 3/4, 6/4 or 8/4 in place of 4/4, a cascode of 100/1, 50/1, 100/2 or 200/2 in place of 50/0.5, and a well capacitor twice as large each lowered VH's ripple at ss_cold by at most 0.05 mV in the AC analysis, or raised it.
+
+Spread of the ripple and tracking benches
+-----------------------------------------
+
+At ff_hot the clean run's own cycles spread by 0.34% in duty at the 90% level, with no ripple at all, and by 0.20% before the wells were filtered. The run's time step is 1 ns over most of the ramp, and the clean period varies by about 1.7 ns from one cycle to the next, before and after the change. The bench compares each rippled cycle with the clean cycle nearest to it, so that spread enters duty_shift_pct directly, and ripple_duty at ff_hot went from 0.324% to 0.438% at the 90% level while VH's ripple fell from 1.70 to 0.51 mV. At ss_cold the worst cycle of the 10% level, before and after the change, is the first after bias_ok rises (5.7 us), where the clean and rippled runs start at different instants. The tracking bench shows the same kind of spread. At ff_hot, ftrack.lin_err_pct read 1.542% with the earlier bias bank and 1.724% with a bias bank that differed from it only in the body terminal of the gate-line filter resistors. Those resistors carry no DC current, the bench's supplies are constant, and its time step reaches 2 ns. Both benches were left as they are.
