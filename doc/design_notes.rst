@@ -143,7 +143,7 @@ In the first noise run of OTA1, R0 and the v0 decoupling were taken from the saw
 Supply ripple at VH from the wells of OTA1 and OTA2
 ---------------------------------------------------
 
-The ripple bench printed 1.86, 2.43 and 1.70 mV of 20 MHz ripple at VH at tt, ss_cold and ff_hot, against the 0.7 mV that the budget allows, and 0.51 to 0.61 mV at v0 against 0.5 mV. An AC analysis from vdd to the threshold node on the operating point (ramp held at 0.30 V through an inductor, each block on a supply of its own, extracted core) gave 1.78 mV at tt, 1.55 mV of it from the core's own supply and 0.23 mV from the bias bank. OTA1's input pair and OTA2's steering pair sat in n-wells on vdd. While the ramp is low, M3 is off, and its gate-to-body capacitance coupled the well into the threshold node. The steering pair's junctions coupled it into the threshold node and into ib2, and its body effect moved ib2 by 1.7 mV. Both pairs now share a well of their own on quiet_well, which takes vdd through 34 kohm of res_high_po and is held to vss by 1.8 pF of MIM. The DC operating point is unchanged. With the bias bank's change below, the ripple bench gives 0.55, 1.02 and 0.51 mV at VH and 0.24, 0.36 and 0.24 mV at v0 at tt, ss_cold and ff_hot. A well tied to the steering pair's common source was tried first and was worse, because the off switch's gate sits at vdd and its gate-to-body capacitance then drove ib2.
+The ripple bench printed 1.86, 2.43 and 1.70 mV of 20 MHz ripple at VH at tt, ss_cold and ff_hot, against the 0.7 mV that the budget allows, and 0.51 to 0.61 mV at v0 against 0.5 mV. An AC analysis from vdd to the threshold node on the operating point (ramp held at 0.30 V through an inductor, each block on a supply of its own, extracted core) gave 1.78 mV at tt, 1.55 mV of it from the core's own supply and 0.23 mV from the bias bank. OTA1's input pair and OTA2's steering pair sat in n-wells on vdd. While the ramp is low, M3 is off, and its gate-to-body capacitance coupled the well into the threshold node. The steering pair's junctions coupled it into the threshold node and into ib2, and its body effect moved ib2 by 1.7 mV. Both pairs now share a well of their own on quiet_well, which takes vdd through 34 kohm of res_high_po and is held to vss by 1.8 pF of MIM. The DC operating point is unchanged. With the bias bank's change below, the ripple bench gives 0.55, 1.02 and 0.51 mV at VH and 0.24, 0.36 and 0.24 mV at v0 at tt, ss_cold and ff_hot. A well tied to the steering pair's common source was tried first in the AC analysis and was worse, because the off switch's gate sits at vdd and its gate-to-body capacitance then drove ib2.
 
 IB2 cascode gate filter left unconnected
 ----------------------------------------
