@@ -163,4 +163,4 @@ With the wells filtered, VH's ripple at ss_cold is still about 1.0 mV in the rip
 Spread of the ripple and tracking benches
 -----------------------------------------
 
-At ff_hot the clean run's own cycles spread by 0.34% in duty at the 90% level, with no ripple at all, and by 0.20% before the wells were filtered. The run's time step is 1 ns over most of the ramp, and the clean period varies by about 1.7 ns from one cycle to the next, before and after the change. The bench compares each rippled cycle with the clean cycle nearest to it, so that spread enters duty_shift_pct directly, and ripple_duty at ff_hot went from 0.324% to 0.438% at the 90% level while VH's ripple fell from 1.70 to 0.51 mV. At ss_cold the worst cycle of the 10% level, before and after the change, is the first after bias_ok rises (5.7 us), where the clean and rippled runs start at different instants. The tracking bench shows the same kind of spread. At ff_hot, ftrack.lin_err_pct read 1.542% with the earlier bias bank and 1.724% with a bias bank that differed from it only in the body terminal of the gate-line filter resistors. Those resistors carry no DC current, the bench's supplies are constant, and its time step reaches 2 ns. Both benches were left as they are.
+At ff_hot the clean run's own cycles spread by 0.34% in duty at the 90% level, with no ripple at all, and by 0.20% before the wells were filtered. The run's time step is 1 ns over most of the ramp, and the clean period varies by about 1.7 ns from one cycle to the next, before and after the change. The same clean run by hand with a time step of at most 0.1 ns (signoff's .spiceinit) gave six equal cycles at the 90% level, 91.473% and 747.03 ns each, so the spread is the integration's and not the circuit's. The bench compares each rippled cycle with the clean cycle nearest to it, so that spread enters duty_shift_pct directly, and ripple_duty at ff_hot went from 0.324% to 0.438% at the 90% level while VH's ripple fell from 1.70 to 0.51 mV. At ss_cold the worst cycle of the 10% level, before and after the change, is the first after bias_ok rises (5.7 us), where the clean and rippled runs start at different instants. The tracking bench shows the same kind of spread. At ff_hot, ftrack.lin_err_pct read 1.542% with the earlier bias bank and 1.724% with a bias bank that differed from it only in the body terminal of the gate-line filter resistors. Those resistors carry no DC current, the bench's supplies are constant, and its time step reaches 2 ns. Both benches were left as they are.
