@@ -219,3 +219,28 @@ Ripple at ss_cold and ff_hot with the latch
 -------------------------------------------
 
 ripple_duty at 3c06c13 reads 0.165% at tt, 0.436% at ss_cold and 0.392% at ff_hot, against 0.156, 0.374 and 0.324% at 6694989. The row is met at every corner, but it has lost 49% of its margin at ss_cold and 38% at ff_hot. The 20 MHz amplitudes at VH, v0 and ea_out are unchanged to within 0.01 mV. Over all judged cycles of the four phases, the rms of the cycle-by-cycle shifts went from 0.157 to 0.167% at ss_cold and stayed at 0.147% at ff_hot, and the worst cycle at ff_hot moved from the 90% level to that level's tail while the 10% level improved from 0.298 to 0.220%. The figure is the largest of 33 shifts at ss_cold and of 81 at ff_hot, and at ss_cold only two whole cycles are judged at the 50% and 90% levels of some phases, so it moves by several hundredths with any change of edge timing. The latch's first drawing, with its clear side at 1/0.15, read 0.448% at ff_hot. No fix has been found yet, and the loss of margin stands open.
+
+Supply ripple at VH from the wells of OTA1 and OTA2
+---------------------------------------------------
+
+The ripple bench printed 1.86, 2.43 and 1.70 mV of 20 MHz ripple at VH at tt, ss_cold and ff_hot, against the 0.7 mV that the budget allows, and 0.51 to 0.61 mV at v0 against 0.5 mV. An AC analysis from vdd to the threshold node on the operating point (ramp held at 0.30 V through an inductor, each block on a supply of its own, extracted core) gave 1.78 mV at tt, 1.55 mV of it from the core's own supply and 0.23 mV from the bias bank. OTA1's input pair and OTA2's steering pair sat in n-wells on vdd. While the ramp is low, M3 is off, and its gate-to-body capacitance coupled the well into the threshold node. The steering pair's junctions coupled it into the threshold node and into ib2, and its body effect moved ib2 by 1.7 mV. Both pairs now share a well of their own on quiet_well, which takes vdd through 34 kohm of res_high_po and is held to vss by 1.8 pF of MIM. The DC operating point is unchanged. With the bias bank's change below, the ripple bench gives 0.55, 1.02 and 0.51 mV at VH and 0.24, 0.36 and 0.24 mV at v0 at tt, ss_cold and ff_hot. A well tied to the steering pair's common source was tried first in the AC analysis and was worse, because the off switch's gate sits at vdd and its gate-to-body capacitance then drove ib2.
+
+IB2 cascode gate filter left unconnected
+----------------------------------------
+
+In the bias bank, R3 and C2 filtered the cascode's gate line into a node that nothing used, and the cascode M12 took its gate from the diode directly. The filtered line now drives M12. The gate-line filter resistors R2, R3 and R4 had their bodies on vss, so their capacitance to the body pulled each filtered line towards vss. In the AC analysis at ss_cold, a filter resistor twice as long raised the bias bank's share of VH's ripple from 0.39 to 0.46 mV. Their bodies are now on vdd. Together the two changes lowered the bias bank's share from 0.48 to 0.33 mV at ss_cold.
+
+OTA3's well left floating in the drawn core
+-------------------------------------------
+
+Once the quiet well was cut out of the P row, LVS reported a well with two pfet bodies on no net. The P row's rings had reached vdd only through one merged n-well, not through the supply bar, so OTA3's pair beyond the quiet well lost its supply. vdd now crosses the quiet segment on metal 3 in the gaps between the wells. The patch of the planted crossed-pair fault was regenerated for the new line numbers.
+
+VH's ripple at ss_cold
+----------------------
+
+With the wells filtered, VH's ripple at ss_cold is still about 1.0 mV in the ripple bench. Two paths remain, from AC analyses at that corner. IB2's source has little headroom at 1.62 V and −40 C: M11 runs with 0.40 V across it against a saturation voltage of 0.34 V, so the cascode's channel-length modulation moves M11's drain by 2.1 mV and IB2 by about 26 nA, which is 0.33 mV at VH. While the ramp is low, OTA1's output is saturated and its tail current has no path, so the tail source M2 falls into triode and the tail follows vdd by about 4 mV. M3's gate carries that into the threshold node. Neither is fixed. A cascode diode of 3/4, 6/4 or 8/4 in place of 4/4, a cascode of 100/1, 50/1, 100/2 or 200/2 in place of 50/0.5, and a well capacitor twice as large each lowered VH's ripple at ss_cold by at most 0.05 mV in the AC analysis, or raised it.
+
+Spread of the ripple and tracking benches
+-----------------------------------------
+
+At ff_hot the clean run's own cycles spread by 0.34% in duty at the 90% level, with no ripple at all, and by 0.20% before the wells were filtered. The run's time step is 1 ns over most of the ramp, and the clean period varies by about 1.7 ns from one cycle to the next, before and after the change. The same clean run by hand with a time step of at most 0.1 ns (signoff's .spiceinit) gave six equal cycles at the 90% level, 91.473% and 747.03 ns each, so the spread is the integration's and not the circuit's. The bench compares each rippled cycle with the clean cycle nearest to it, so that spread enters duty_shift_pct directly, and ripple_duty at ff_hot went from 0.324% to 0.438% at the 90% level while VH's ripple fell from 1.70 to 0.51 mV. At ss_cold the worst cycle of the 10% level, before and after the change, is the first after bias_ok rises (5.7 us), where the clean and rippled runs start at different instants. The tracking bench shows the same kind of spread. At ff_hot, ftrack.lin_err_pct read 1.542% with the earlier bias bank and 1.724% with a bias bank that differed from it only in the body terminal of the gate-line filter resistors. Those resistors carry no DC current, the bench's supplies are constant, and its time step reaches 2 ns. Both benches were left as they are.
