@@ -59,7 +59,7 @@ SAMPLES ?= 100
 RIPPLE_SAMPLES ?= 20
 JOBS ?= 6
 RUN = $(shell git describe --always --dirty)
-CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple
+CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple duty chatter uvlo
 # signoff sim draws samples at the first corner only unless the corners are named
 CROSSINGS := ss_cold_low,ff_hot_high,ss_hot_high
 

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "pwm_mod.limits.toml"
+OWN = LIMITS.with_name("pwm_mod.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 STALLED_KHZ = 500
 
@@ -136,7 +137,9 @@ def mismatch(run_line, folders):
 
 
 def crossings(run_line, folder, benches):
-    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    own = [{**spec, "name": f"{spec['name']} (own)"} for spec in tomllib.loads(OWN.read_text())["spec"]
+           if "samples" not in spec]
+    specs = tomllib.loads(LIMITS.read_text())["spec"] + own
     figures = {}
     corners = []
     for bench in benches:
@@ -165,8 +168,9 @@ def crossings(run_line, folder, benches):
 
     text = ["Crossings of the corners", "========================", "",
             f"Written by measure/records.py from {run_line}. Each crossing takes the slow or fast "
-            "process at one end of the temperature range with the low supply and the passives at one "
-            "end of their spread. One nominal run of each bench is made, with no mismatch.", "",
+            "process, or a skewed one, at one end of the temperature range with the low supply and the "
+            "passives at one end of their spread. One nominal run of each bench is made, with no "
+            "mismatch. Rows marked as own are the project's, beside the specification's.", "",
             table(["row", "figure", "limit", *corners], rows), ""]
     return "\n".join(text) + "\n"
 

@@ -27,3 +27,16 @@ def test_ripple_spread_names_a_seed_without_a_value(tmp_path):
     rows, notes = records.ripple_spread([root], 0.5)
     assert rows[0][1] == "2"
     assert notes == ["At tt, seeds 1 gave no duty shift."]
+
+
+def test_crossings_hold_own_and_specification_rows_to_their_limits(tmp_path):
+    for corner, shift, toggles in (("fs_cold_low", 0.6, 0), ("sf_hot_high", 0.2, 3)):
+        for bench, text in (("ripple", f"duty_shift_pct = {shift}\n"), ("uvlo", f"toggles = {toggles}\n")):
+            run = tmp_path / "spec" / bench / corner
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(text)
+    text = records.crossings("a test", tmp_path, ["ripple", "uvlo"])
+    ripple = next(line for line in text.splitlines() if line.startswith("ripple_duty "))
+    uvlo = next(line for line in text.splitlines() if line.startswith("uvlo_clean (own)"))
+    assert "0.6 (missed)" in ripple and "0.2 " in ripple + " "
+    assert "0 " in uvlo and "3 (missed)" in uvlo
