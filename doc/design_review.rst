@@ -122,6 +122,16 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - high
      - Once vdd is seen good, the supply detector shorts the top unit of its divider, which gives about 135 mV of hysteresis with the rising threshold near 1.35 V. The gate of bias_ok reads a copy of that switch rather than the comparator.
      - uvlo (uvlo_clean, uvlo_rise, uvlo_hysteresis) at the three corners, and the planted fault ``tests/faults/uvlo_no_hysteresis.patch``
+   * - G4
+     - As a follower at 0.50 V with its own bias and the comparator as load, the error amplifier's offset over 30 mismatch samples at tt spread from -5.8 to +4.9 mV, sigma 2.5 mV, so three sigma alone is 1.2% of a 0.6 V reference in the buck's output.
+     - medium
+     - A sigma of at most 1.2 mV, by the area of the pair and mirror or by their ratio of transconductances, before the error amplifier is drawn.
+     - not covered yet
+   * - G5
+     - ripple_duty was judged without mismatch. Six samples of the ripple bench gave up to 0.637% at ss_cold and 0.541% at ff_hot, against 0.5%, with 1.7 to 2.5 mV of ripple at VH against a budget of 0.7 mV. At fs, -40 C, 1.62 V with low passives the bench gave 0.654% without mismatch.
+     - high
+     - OTA1's input pair and OTA2's steering pair sit in a well of their own, fed from vdd through an RC filter, and the IB2 cascode takes its gate from the filtered line. The comparator's preset (M1) removes the stale decisions at the 10% level.
+     - ripple (ripple_duty) at the three corners, ripple_mismatch over six samples at ss_cold and ff_hot, and ripple_crossing at fs_cold_low in signoff/crossing.toml
    * - G6
      - Each control level of the duty bench judged about 4 us, which holds two whole cycles only above about 750 kHz. A mismatch sample at 731 kHz at ss_cold gave one whole cycle at the 0.50 V level and no value.
      - medium
@@ -132,3 +142,23 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - high
      - The comparator's gain stage is pulled low while clk is high, so that the first decision of each cycle is a fresh one. The minimum on-time is then the comparator's response, and the duty bench steps its control by 5 mV just above v0.
      - duty (min_on_time, no_skip) and chatter (one_pulse, one_pulse_kept) at every corner, and the planted fault ``tests/faults/comparator_no_preset.patch``
+   * - M2
+     - A second configuration that repeated every row on the assembled macro would about double the 2,530 s of single-thread runs of CI and pass 30 minutes.
+     - medium
+     - The assembled macro's configuration holds DRC, LVS, extraction, its LEF and one short row, and signoff/pwm_mod.toml keeps every row with the leaf cells extracted.
+     - not covered yet
+   * - M3
+     - spice/pwm_mod.spice carries eight estimated wire loads, which LVS of the assembled macro would refuse.
+     - medium
+     - The wire loads move to a file that only the decks of signoff/pwm_mod.toml include.
+     - not covered yet
+   * - M4
+     - Over 0.67 to 1.45 times IB3, a six-bit trim steps 1.24% of IB3, or 1.65% of 1 MHz at the fast corner, so the nearest code can leave 0.83% against a 1% limit.
+     - medium
+     - Seven bits with a step of at most 0.75% of IB3, and a search that ends by trying both neighbours of its result.
+     - not covered yet
+   * - M5
+     - clk is the reset request, which goes high when bias_ok falls, so with the macro disabled clk would sit high and the chip's logic would see an edge at each enable change.
+     - low
+     - clk is gated by bias_ok and the enable, so that it is low while the macro is disabled or not ready.
+     - not covered yet
