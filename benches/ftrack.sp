@@ -25,6 +25,8 @@ xclk_load load_vdd 0 clk next_stage
 
 * each run holds six periods of the slowest corner after the bias is up at 6 us,
 * and the sweep goes below 0.07 V so that ff_hot passes 250 kHz
+* The step is held to 0.5 ns, because with 2 ns the highest setting ran 0.5% fast and lin_err_pct
+* read 0.15% low at ff_hot.
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,7 +36,7 @@ foreach vfs 0.06 0.07 0.10 0.15 0.25 0.35 0.45 0.55 0.60
   alterparam setting=$vfs
   reset
   let stop = 6e-6 + 6 * 0.4 / (0.77e6 * $vfs)
-  tran 1n $&stop 0 2n
+  tran 0.5n $&stop 0 0.5n
   wrdata ftrack_{$vfs}.txt v(clk) i(vib3)
 end
 .endc

@@ -12,7 +12,7 @@ vreference reference_source 0 pwl(0 0 1u 0.60)
 rreference reference_source vref 1k
 vsetting setting_source 0 pwl(0 0 1u 0.40)
 rsetting setting_source vfs 1k
-vcontrol control_source 0 pwl(0 0 1u {low} 12u {low} 12.05u {middle} 20u {middle} 20.05u {high})
+vcontrol control_source 0 pwl(0 0 1u {low} 16u {low} 16.05u {middle} 24u {middle} 24.05u {high})
 rcontrol control_source ea_inp 1k
 
 xmacro vdd 0 vref vfs ea_inp ea_out ea_out pwm clk pwm_mod
@@ -39,15 +39,17 @@ alterparam middle=$&level
 let level = pedestal + 0.9*window
 alterparam high=$&level
 
+* The step is held to 0.5 ns, because at 1 ns the clean run's own cycles spread by 0.34% of
+* duty at ff_hot, which the comparison takes for the ripple's effect.
 alterparam amplitude=0
 reset
-tran 0.5n 28u 0 1n
+tran 0.5n 32u 0 0.5n
 wrdata ripple_clean.txt v(pwm) v(clk) v(ea_inp)
 foreach phase 0 90 180 270
   alterparam amplitude=0.025
   alterparam phase=$phase
   reset
-  tran 0.5n 28u 0 1n
+  tran 0.5n 32u 0 0.5n
   wrdata ripple_{$phase}.txt v(pwm) v(clk) v(ea_inp) v(ea_out) v(xmacro.v0) v(xmacro.threshold)
 end
 .endc

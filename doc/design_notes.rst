@@ -243,4 +243,40 @@ With the wells filtered, VH's ripple at ss_cold is still about 1.0 mV in the rip
 Spread of the ripple and tracking benches
 -----------------------------------------
 
-At ff_hot the clean run's own cycles spread by 0.34% in duty at the 90% level, with no ripple at all, and by 0.20% before the wells were filtered. The run's time step is 1 ns over most of the ramp, and the clean period varies by about 1.7 ns from one cycle to the next, before and after the change. The same clean run by hand with a time step of at most 0.1 ns (signoff's .spiceinit) gave six equal cycles at the 90% level, 91.473% and 747.03 ns each, so the spread is the integration's and not the circuit's. The bench compares each rippled cycle with the clean cycle nearest to it, so that spread enters duty_shift_pct directly, and ripple_duty at ff_hot went from 0.324% to 0.438% at the 90% level while VH's ripple fell from 1.70 to 0.51 mV. At ss_cold the worst cycle of the 10% level, before and after the change, is the first after bias_ok rises (5.7 us), where the clean and rippled runs start at different instants. The tracking bench shows the same kind of spread. At ff_hot, ftrack.lin_err_pct read 1.542% with the earlier bias bank and 1.724% with a bias bank that differed from it only in the body terminal of the gate-line filter resistors. Those resistors carry no DC current, the bench's supplies are constant, and its time step reaches 2 ns. Both benches were left as they are.
+At ff_hot the clean run's own cycles spread by 0.34% in duty at the 90% level, with no ripple at all, and by 0.20% before the wells were filtered. The run's time step is 1 ns over most of the ramp, and the clean period varies by about 1.7 ns from one cycle to the next, before and after the change. The same clean run by hand with a time step of at most 0.1 ns (signoff's .spiceinit) gave six equal cycles at the 90% level, 91.473% and 747.03 ns each, so the spread is the integration's and not the circuit's. The bench compares each rippled cycle with the clean cycle nearest to it, so that spread enters duty_shift_pct directly, and ripple_duty at ff_hot went from 0.324% to 0.438% at the 90% level while VH's ripple fell from 1.70 to 0.51 mV. At ss_cold the worst cycle of the 10% level, before and after the change, is the first after bias_ok rises (5.7 us), where the clean and rippled runs start at different instants. The tracking bench shows the same kind of spread. At ff_hot, ftrack.lin_err_pct read 1.542% with the earlier bias bank and 1.724% with a bias bank that differed from it only in the body terminal of the gate-line filter resistors. Those resistors carry no DC current, the bench's supplies are constant, and its time step reaches 2 ns.
+
+Both benches now hold their time step to 0.5 ns. In ``signoff sim`` runs at ff_hot, in checkouts of 6694989 and cd21206 with the ripple bench's present measurement and with the step edited for each run, the figures went as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at ff_hot
+     - step
+     - 6694989
+     - cd21206
+   * - ripple.duty_shift_pct
+     - 1 ns
+     - 0.443%
+     - 0.377%
+   * - ripple.duty_shift_pct
+     - 0.5 ns
+     -
+     - 0.175%
+   * - ripple.duty_shift_pct
+     - 0.25 ns
+     - 0.189%
+     - 0.139%
+   * - ftrack.lin_err_pct
+     - 2 ns
+     - 1.552%
+     - 1.716%
+   * - ftrack.lin_err_pct
+     - 0.5 ns
+     - 1.902%
+     - 1.861%
+   * - ftrack.lin_err_pct
+     - 0.25 ns
+     -
+     - 1.907%
+
+At equal steps the later design reads lower on both benches, so the margin that both rows seemed to lose came from the coarse step, which had also read lin_err_pct low. At ss_cold the ripple bench at cd21206 gave 0.298% at 1 ns and 0.245% at 0.25 ns. The finer step costs about 1.7 times the CPU time of the ripple bench and 2.8 times that of the tracking bench. The ripple bench also judged the first cycles after bias_ok rose, where the clean and rippled runs start at different instants because ripple moves bias_ok's rise. It now starts judging each phase once both of its runs are steady, and its lowest control level was lengthened by 4 us so that it still holds about five whole cycles at ss_cold.

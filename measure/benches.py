@@ -256,12 +256,17 @@ def ripple_cycles(folder, vdd):
     cycles = {}
     for phase in ("0", "90", "180", "270"):
         rippled = read_table(folder / f"ripple_{phase}.txt", names)
+        # Judging starts once both runs are steady, because ripple moves the instant at which
+        # bias_ok rises, and the first cycles after it do not compare.
+        steady = max(settled(clean["time"], clean["v(pwm)"], vdd),
+                     settled(rippled["time"], rippled["v(pwm)"], vdd))
         starts, shifts = [], []
         for begin, end, _ in windows:
             # clean cycles are taken one period wider, so that an edge moved across the
             # start of the span still finds its clean neighbour
-            span = (begin + SETTLE, end - period / 4)
-            wider = (begin + SETTLE - period, end)
+            first = max(begin + SETTLE, steady)
+            span = (first, end - period / 4)
+            wider = (first - period, end)
             judged = waveform.duty_cycles(rippled["time"], rippled["v(pwm)"], vdd / 2, *span)
             shifts.append(cycle_shifts(waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *wider),
                                        judged, period))
