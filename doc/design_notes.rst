@@ -280,3 +280,8 @@ Both benches now hold their time step to 0.5 ns. In ``signoff sim`` runs at ff_h
      - 1.907%
 
 At equal steps the later design reads lower on both benches, so the margin that both rows seemed to lose came from the coarse step, which had also read lin_err_pct low. At ss_cold the ripple bench at cd21206 gave 0.298% at 1 ns and 0.245% at 0.25 ns. The finer step costs about 1.7 times the CPU time of the ripple bench and 2.8 times that of the tracking bench. The ripple bench also judged the first cycles after bias_ok rose, where the clean and rippled runs start at different instants because ripple moves bias_ok's rise. It now starts judging each phase once both of its runs are steady, and its lowest control level was lengthened by 4 us so that it still holds about five whole cycles at ss_cold.
+
+uvlo deck without the corner's supply
+-------------------------------------
+
+The first whole ``signoff run`` with the uvlo bench, in ``.ci/run`` on a fresh clone of a80ba5b, refused uvlo_clean, uvlo_rise and uvlo_hysteresis, because the deck never used {vdd}, which every corner sets. Its ramp ended at 1.62 V at every corner. The planted fault without hysteresis was then reported as not caught, since its row failed without it too. Between the slow ramps, vdd now steps up to the corner's supply and back, so that the falling ramp starts from the detector's operating point. The thresholds and hysteresis at tt and ff_hot are unchanged to within 0.1 mV (``signoff sim`` of the bench at each).
