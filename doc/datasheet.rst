@@ -27,10 +27,10 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
      - forces vref or vfs across an on-chip res_high_po and copies the current (IREF, IFS)
      - schematic
    * - bias_bank
-     - mirrors IB2, IB3 and every tail, the window's temperature correction, the IFS/8 copy taken out of IB2, bias_ok
+     - mirrors IB2, IB3 and every tail, the window's temperature correction, the IFS/8 copy taken out of IB2, bias_ok with its supply detector
      - schematic
    * - sawtooth
-     - OTA3 integrator on a 5 pF cap_mim_m3_1 ramp capacitor (5.4 pF at tt with its fringe and loads, as the model bench measures it), the plate-to-plate reset switch with its hold, the Schmitt trigger of OTA1, OTA2 and R2, and the pedestal R0 with its decoupling
+     - OTA3 integrator on a 5 pF cap_mim_m3_1 ramp capacitor (5.4 pF at tt with its fringe and loads, as the model bench measures it), the plate-to-plate reset switch with its hold, the Schmitt trigger of OTA1, OTA2 and R2 with the pairs of OTA1 and OTA2 in a filtered well, and the pedestal R0 with its decoupling
      - extracted layout
    * - error_amp
      - two-stage Miller OTA, used as a follower in every bench
@@ -103,7 +103,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 3c8ebb3 with an empty HOME, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit.
+Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 052abde with an empty HOME and the system's python3 first on PATH, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -116,52 +116,52 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - frequency over supply and temperature, against 1.8 V, 27 C
      - freq_supply_temp
      - at most ±5%
-     - 2.13%
-     - ff_hot
+     - 2.19%
+     - tt
    * - frequency over temperature at 1.8 V (stretch)
      - freq_temp_stretch
      - at most ±2%
-     - 1.78%
+     - 1.71%
      - ff_hot
    * - frequency against IB3, worst from the line
      - freq_tracking
      - at most 3%
-     - 1.55%
+     - 1.86%
      - ff_hot
    * - lowest frequency of the setting range
      - freq_tracking_low
      - at most 250 kHz
-     - 224.6 kHz
+     - 224.2 kHz
      - ff_hot
    * - highest frequency of the setting range
      - freq_tracking_high
      - at least 1000 kHz
-     - 1149 kHz
+     - 1147 kHz
      - ss_cold
    * - duty against control, worst from the line
      - duty_linearity
      - at most 2% abs
-     - 0.116%
+     - 0.124%
      - tt
    * - lowest duty over the control range
      - duty_span_low
      - at most 10%
-     - 0%
-     - every corner
+     - 0.84%
+     - ff_hot
    * - highest duty over the control range
      - duty_span_high
      - at least 90%
-     - 98.66%
+     - 98.67%
      - ss_cold
    * - duty shift from 50 mVpp at 20 MHz on vdd, cycle by cycle
      - ripple_duty
      - at most 0.5% abs
-     - 0.374%
+     - 0.257%
      - ss_cold
    * - retrace share of the period
      - retrace
      - at most 3%
-     - 1.79%
+     - 1.66%
      - ff_hot
    * - error amplifier gain as a loaded follower
      - ea_gain
@@ -176,7 +176,7 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - supply current
      - supply_current
      - at most 400 uA at tt
-     - 290.2 uA
+     - 290.9 uA
      - tt
    * - frequency at the nominal setting
      - function_typ
@@ -191,7 +191,7 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - duty at mid-window, ten mismatch samples
      - function_mismatch
      - 40 to 60% at tt
-     - 46.19 to 51.88%
+     - 46.45 to 52.12%
      - tt
    * - vtoi loop phase margin
      - bias_stability
@@ -206,10 +206,10 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - model against the transistors, worst of five control points
      - model_agreement
      - at most 1% abs at tt
-     - 0.194%
+     - 0.182%
      - tt
 
-The project's own rows are held in the same run: pwm never went high before bias_ok or before vfs was up in any of four power-up orders (pwm_low_until_ready), the duty at mid-window stayed within 46.64 to 53.18% over ten mismatch samples at each of ss_cold and ff_hot (function_mismatch_corners), and the model agreed with the transistors within 0.085% at ss_cold and 0.77% at ff_hot (model_agreement_corners, at most 1% abs). The stretch row jitter_estimate prints the jitter estimate at each corner, because signoff's goals check cannot look up the locked goal on model.jitter_ps, as signoff/pending records. All four planted faults were caught: an error amplifier without its Miller capacitor (ea_phase_margin), a bias_ok that ignores IFS (pwm_low_until_ready), swapped comparator inputs in the top level (model_agreement), and a crossed OTA1 input pair in the layout (LVS of signoff/sawtooth.toml).
+The project's own rows are held in the same run. pwm never went high before bias_ok or before vfs was up in any of four power-up orders (pwm_low_until_ready). The duty at mid-window stayed within 46.87 to 53.77% over ten mismatch samples at each of ss_cold and ff_hot (function_mismatch_corners), and the model agreed with the transistors within 0.094% at ss_cold and 0.40% at ff_hot (model_agreement_corners, at most 1% abs). Over six mismatch samples of the ripple bench at each of ss_cold and ff_hot the worst duty shift was 0.245% (ripple_mismatch, at most 0.5% abs), and the ripple bench gave 0.225% at fs, −40 C, 1.62 V with resistors and capacitors low (ripple_crossing in signoff/crossing.toml). The rows of the supply detector and the latch are given in their sections below. The stretch row edge_jitter prints the jitter estimate at each corner, with no limit. All six planted faults were caught: an error amplifier without its Miller capacitor (ea_phase_margin), a bias_ok that ignores IFS (pwm_low_until_ready), swapped comparator inputs in the top level (model_agreement), a supply detector without hysteresis (uvlo_clean), a comparator without its preset (no_skip, 25 skipped cycles at ff_hot), and a crossed OTA1 input pair in the layout (LVS of signoff/sawtooth.toml).
 
 Model
 -----
@@ -236,7 +236,7 @@ divided by T and capped at one less the reset's share. The model bench (benches/
    * - comparator offset, delay and pwm enable delay
      - the comparator alone, a dc sweep of its ramp input for the offset, and a transient with a ramp and clk of the sawtooth's measured slope and timing for the delays, at each of the five levels of ea_out
 
-The same bench runs the whole macro on transistors at the control points 0.30, 0.40, 0.50, 0.60 and 0.70 V and compares the duty. The figures below come from ``make model`` at 3c8ebb3, whose records are in doc/model.rst.
+The same bench runs the whole macro on transistors at the control points 0.30, 0.40, 0.50, 0.60 and 0.70 V and compares the duty. The figures below come from the model bench of the fresh-clone run of 052abde, whose records are in doc/model.rst.
 
 .. list-table::
    :header-rows: 1
@@ -246,53 +246,77 @@ The same bench runs the whole macro on transistors at the control points 0.30, 0
      - ss_cold
      - ff_hot
    * - worst duty difference at five points (% abs)
-     - 0.194
-     - 0.085
-     - 0.770
+     - 0.182
+     - 0.094
+     - 0.403
    * - model frequency at the nominal setting (kHz)
-     - 1005.6
+     - 1005.3
      - 766.5
-     - 1340.4
+     - 1340.0
    * - transistors' frequency (kHz)
-     - 1007.6
-     - 767.9
-     - 1346.7
+     - 1007.5
+     - 767.5
+     - 1346.0
 
-The largest difference, 0.77% at ff_hot, lies at the 0.30 V point, where ea_out is only 29 mV above v0. There the ramp crosses ea_out about 45 ns after the release and 2.5 ns earlier than the straight line predicts that the model fits between a fifth and four fifths of the window, because the ramp's first part bends above that line. pwm also rises 1 to 3 ns after the release, against 0.4 ns in the comparator's own run. Both were read from a transient of the whole macro at ff_hot with the ramp and ea_out saved, run by hand from the model bench's macro deck.
+The largest difference, 0.40% at ff_hot, lies at the 0.30 V point, where ea_out is only about 29 mV above v0 and the model gives 7.40% against 7.00% on transistors. At 3c8ebb3, before the comparator's preset, the difference there was 0.77%, and a transient of the whole macro at ff_hot, run by hand from the model bench's macro deck, showed the ramp crossing ea_out 2.5 ns earlier than the straight line that the model fits between a fifth and four fifths of the window, because the ramp's first part bends above that line.
 
 .. image:: duty_transfer.png
 
-The duty transfer at three corners, the model's 101 points against the transistors' points of the duty bench. This plot and the four below are drawn by doc/plots.py (``make plots``) from the run folders of the fresh-clone run of 3c8ebb3 and of ``make model`` at 3c8ebb3.
+The duty transfer at three corners, the model's 101 points against the transistors' points of the duty bench. This plot and the four below are drawn by doc/plots.py (``make plots``) from the run folders of the fresh-clone run of 052abde, whose model bench gave the model's parameters. The model has no minimum on-time, so at the lowest controls it reaches 0% where the transistors keep one short pulse a period.
 
 .. image:: frequency_setting.png
 
-f against IB3 at three corners, the model over the bias sweep against the transistors' points of the ftrack bench, from the same runs. At every setting and corner the model's frequency lies within 1.0% of the transistors'. At ss_cold the transistors' IB3 at the two highest settings is up to 1.9% below the bias sweep's, which holds the ib3 node at its level of the nominal setting, so those points sit to the left of the model's line. Fitted at the nine settings of the ftrack bench, the model's worst distance from the line is 1.8 to 2.0%, against 1.4 to 1.6% on transistors.
+f against IB3 at three corners, the model over the bias sweep against the transistors' points of the ftrack bench, from the same runs. At every setting and corner the model's frequency lies within 1.0% of the transistors'. At ss_cold the transistors' IB3 at the two highest settings is up to 1.9% below the bias sweep's, which holds the ib3 node at its level of the nominal setting, so those points sit to the left of the model's line. Fitted at the nine settings of the ftrack bench, the model's worst distance from the line is 1.8 to 2.0%, against 1.3 to 1.9% on transistors.
 
 Frequency over temperature
 --------------------------
 
 .. image:: frequency_temperature.png
 
-The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of 3c8ebb3.
+The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of 052abde.
 
 Supply ripple
 -------------
 
 .. image:: ripple_cycles.png
 
-The duty change of each judged cycle at tt with 50 mVpp at 20 MHz on vdd, at four ripple phases and three control levels, against the clean cycle that starts nearest to it, from the ripple bench of the fresh-clone run of 3c8ebb3. The dashed lines are the row's limit.
+The duty change of each judged cycle at tt with 50 mVpp at 20 MHz on vdd, at four ripple phases and three control levels, against the clean cycle that starts nearest to it, from the ripple bench of the fresh-clone run of 052abde. The dashed lines are the row's limit.
+
+The duty shifts by the ripple at the comparator, less D times the ripple at VH and (1 − D) times that at v0, over the window. The architecture gives these 1.3, 0.7 and 0.5 mV of a 2.5 mV budget. The pairs of OTA1 and OTA2 sit in a well of their own, which takes vdd through 34 kohm and is held to vss by 1.8 pF, because the well's capacitance to the threshold node and the pairs' body effect carried most of vdd's ripple into VH. The 20 MHz amplitudes that the ripple bench printed in the same run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude at 20 MHz (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VH
+     - 0.55
+     - 1.00
+     - 0.51
+   * - v0
+     - 0.24
+     - 0.34
+     - 0.25
+   * - ea_out
+     - 0.90
+     - 0.93
+     - 0.91
+
+At ss_cold VH's ripple gives 0.90 mV at the 90% level, above its share of 0.7 mV, while v0 stays within its share and ea_out within the comparator's, and the worst duty shift, 0.26%, stays within the 0.5% that the whole budget stands for. doc/design_notes.rst records the two paths that remain at ss_cold and what was tried on them.
 
 Start-up
 --------
 
 .. image:: startup.png
 
-Power-up at tt with vdd, vref and vfs ramped together in 10 us, from the startup bench of the fresh-clone run of 3c8ebb3. pwm stays low until bias_ok rises, 10.5 us after the start, and the first pulse begins with the first ramp as the reset is released.
+Power-up at tt with vdd, vref and vfs ramped together in 10 us, from the startup bench of the fresh-clone run of 052abde. pwm stays low until bias_ok rises, 10.5 us after the start, and the first pulse begins with the first ramp as the reset is released.
 
 PWM latch
 ---------
 
-The buck's switching couples into ea_out, and a plain comparator then trips several times in a period. The chatter bench couples a 3.7 MHz square wave of full swing into ea_out through 40 fF, which made the plain comparator of 6694989 raise pwm twice in some periods at each of 30, 50 and 70% duty at tt. With the armed latch, pwm rises once in every period at every level and corner. The duty bench steps the control by 5 mV just above v0, where the minimum on-time shows. The figures below come from ``signoff sim`` of the chatter and duty benches at each corner at 3c06c13, with the sawtooth core extracted and the other blocks from their schematics.
+The buck's switching couples into ea_out, and a plain comparator then trips several times in a period. The chatter bench couples a 3.7 MHz square wave of full swing into ea_out through 40 fF, which made the plain comparator of 6694989 raise pwm twice in some periods at each of 30, 50 and 70% duty at tt. With the armed latch, pwm rises once in every period at every level and corner. The duty bench steps the control by 5 mV just above v0, where the minimum on-time shows. The figures below come from the fresh-clone run of 052abde.
 
 .. list-table::
    :header-rows: 1
@@ -318,9 +342,9 @@ The buck's switching couples into ea_out, and a plain comparator then trips seve
    * - minimum on-time, ea_out below the ramp's start
      - min_on_time
      - at most 30 ns
-     - 5.77 ns
-     - 5.22 ns
-     - 5.35 ns
+     - 5.74 ns
+     - 5.04 ns
+     - 5.66 ns
    * - cycles with no pulse where the duty line predicts more than 3%
      - no_skip
      - at most 0
@@ -328,7 +352,48 @@ The buck's switching couples into ea_out, and a plain comparator then trips seve
      - 0
      - 0
 
-The minimum on-time is also the lowest duty that the macro makes, 0.62% at tt, which now sets duty_span_low. From 0.30 to 0.85 V of control the duty at tt lies within 0.11% abs of the plain comparator's in the same bench. Below 0.29 V the plain comparator's pulses came late or not at all, as its previous decision outlasted the reset: at 0.27 V it gave 0% and the latch gives 3.05%.
+The minimum on-time is also the lowest duty that the macro makes, 0.62% at tt, which sets duty_span_low. In ``signoff sim`` runs of the duty bench at tt at 3c06c13, against the same bench on the plain comparator, the duty from 0.30 to 0.85 V of control lay within 0.11% abs of the plain comparator's. Below 0.29 V the plain comparator's pulses came late or not at all, as its previous decision outlasted the reset: at 0.27 V it gave 0% and the latch gives 3.05%.
+
+Supply detector
+---------------
+
+bias_ok waits for vdd to pass the rising threshold of its supply detector, and it falls again only below the falling threshold. The uvlo bench runs the two vtoi cells and the bias bank, with bias_ok loaded by the gates that it drives in the macro, on a ramp of vdd at 5 mV/us from 1.10 to 1.62 V and back, once without ripple and once with 50 mVpp at 20 MHz. The figures below come from the fresh-clone run of 052abde.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rising threshold
+     - uvlo_rise
+     - at most 1.52 V
+     - 1.351 V
+     - 1.356 V
+     - 1.343 V
+   * - falling threshold
+     -
+     -
+     - 1.215 V
+     - 1.223 V
+     - 1.208 V
+   * - hysteresis
+     - uvlo_hysteresis
+     - at least 80 mV
+     - 136 mV
+     - 133 mV
+     - 135 mV
+   * - edges of bias_ok beyond one each way, with ripple
+     - uvlo_clean
+     - at most 0
+     - 0
+     - 0
+     - 0
+
+The rising threshold lies 0.26 V or more below the lowest supply of 1.62 V at every corner, so the macro runs over the whole supply range.
 
 Mismatch
 --------
@@ -395,40 +460,56 @@ Every row was met at each, as recorded in doc/crossings.rst. signoff/crossing.to
 Jitter estimate
 ---------------
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the jitter is an estimate from .noise. The falling edge of pwm is placed by two decisions: the trip of OTA1 at the ramp's top, which sets when the next ramp starts, and the comparator's decision against ea_out. The model bench biases each at its own operating point, integrates its output noise from 1 kHz to 10 GHz and refers it to the input by the low-frequency gain, and divides the root sum of squares by the ramp's slope. The comparator is run with the error amplifier ahead of it as a follower at mid-window. OTA1 is run from the Schmitt trigger's schematic netlist with IB2 held in R2 as during the ramp, because the extracted core cannot be opened at its steering pair. The bench's own source resistors are noiseless. The noise of IB3 integrated on C and the supply's noise are not included.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the jitter is an estimate from .noise. The falling edge of pwm is placed by three noises: that of OTA1 at the ramp's top, which sets when the next ramp starts, that of the comparator's decision against ea_out, and that of IB3, whose charge on C over the ramp's rise moves the ramp itself. The model bench biases OTA1 and the comparator each at its own operating point, integrates its output noise from 1 kHz to 10 GHz, refers it to the input by the low-frequency gain and divides it by the ramp's slope. The comparator is run with the error amplifier ahead of it as a follower at mid-window. OTA1 is run from the Schmitt trigger's schematic netlist with IB2 held in R2 as during the ramp, because the extracted core cannot be opened at its steering pair. For IB3, the bias bank and the integrator are run with the ramp held at mid-window through a noiseless resistor. The noise density of the current that they deliver is weighted by |sin(π f T)/(π f)|², with T the ramp's rise, and integrated into an rms charge, which divided by IB3 gives the time. The three are added as a root sum of squares. The bench's own source resistors are noiseless, and the supply's noise is not included.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure, from ``make model`` at 3c8ebb3
+   * - figure, from the model bench of the fresh-clone run of 052abde
      - tt
      - ss_cold
      - ff_hot
    * - comparator with the error amplifier, input-referred (uV rms)
-     - 73.0
+     - 73.1
      - 61.8
-     - 97.3
+     - 97.9
    * - OTA1 at the ramp's top, input-referred (uV rms)
-     - 250.9
-     - 307.0
-     - 237.7
+     - 253.8
+     - 313.1
+     - 239.1
+   * - IB3's noise charge on C over the ramp's rise (fC rms)
+     - 1.36
+     - 1.57
+     - 1.23
    * - ramp slope (V/us)
      - 0.508
      - 0.401
      - 0.639
-   * - rms jitter of pwm's falling edge, estimate (ps)
-     - 515
+   * - comparator's share (ps rms)
+     - 144
+     - 154
+     - 153
+   * - OTA1's share (ps rms)
+     - 500
      - 781
-     - 402
+     - 374
+   * - IB3's share (ps rms)
+     - 494
+     - 647
+     - 396
+   * - rms jitter of pwm's falling edge, estimate (edge_jitter, ps)
+     - 717
+     - 1026
+     - 566
 
-OTA1 dominates. Of its input-referred noise, the thermal noise of R2 gives 38 to 47 uV and that of the vtoi resistors 25 to 44 uV over the three corners, so the check that R2, R0 and the vtoi resistors make noise in .noise was met in each run. R0 gives under 1 uV, because v0 moves both of OTA1's inputs.
+OTA1 and IB3 give nearly equal shares. Of OTA1's input-referred noise, the thermal noise of R2 gives 38 to 47 uV and that of the vtoi resistors 26 to 45 uV over the three corners, so the check that R2, R0 and the vtoi resistors make noise in .noise was met in each run. R0 gives under 1 uV, because v0 moves both of OTA1's inputs. The bench also checks that the current delivered in the noise run lies within 5% of IB3.
 
 Layout
 ------
 
 .. image:: sawtooth_layout.png
 
-The sawtooth core is drawn in Magic by layout/sawtooth.tcl. In the fresh-clone run of 3c8ebb3, signoff/sawtooth.toml found no DRC error, LVS matched, and the area was 18,406 um². The floorplan, the matching and the extracted capacitance against the budgets are described in doc/sawtooth_layout.rst.
+The sawtooth core is drawn in Magic by layout/sawtooth.tcl. In the fresh-clone run of 052abde, signoff/sawtooth.toml found no DRC error, LVS matched, and the area was 21,299 um². The floorplan, the matching and the extracted capacitance against the budgets are described in doc/sawtooth_layout.rst.
 
 Porting from the origin
 -----------------------

@@ -284,4 +284,4 @@ At equal steps the later design reads lower on both benches, so the margin that 
 uvlo deck without the corner's supply
 -------------------------------------
 
-The first whole ``signoff run`` with the uvlo bench, in ``.ci/run`` on a fresh clone of a80ba5b, refused uvlo_clean, uvlo_rise and uvlo_hysteresis, because the deck never used {vdd}, which every corner sets. Its ramp ended at 1.62 V at every corner. The planted fault without hysteresis was then reported as not caught, since its row failed without it too. Between the slow ramps, vdd now steps up to the corner's supply and back, so that the falling ramp starts from the detector's operating point. The thresholds and hysteresis at tt and ff_hot are unchanged to within 0.1 mV (``signoff sim`` of the bench at each).
+The first whole ``signoff run`` with the uvlo bench, in ``.ci/run`` on a fresh clone of a80ba5b, refused uvlo_clean, uvlo_rise and uvlo_hysteresis, because the deck never used {vdd}, which every corner sets. Its ramp ended at 1.62 V at every corner. The planted fault without hysteresis was then reported as not caught, since its row failed without it too. Between the slow ramps, vdd now steps up to the corner's supply and back, so that the falling ramp starts from the detector's operating point. ``signoff sim`` of the bench at tt and ff_hot then gave the rising thresholds and hysteresis of the table above, 1.351 and 1.343 V and 136 and 135 mV, with no extra edge.

@@ -38,8 +38,9 @@ def duty_transfer(signoff, model, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in records.CORNERS:
         vdd = CORNERS[corner]["vdd"]
-        data = read_table(run(signoff, "duty", corner) / "duty.txt", ["v(pwm)", "v(ea_inp)"])
-        levels, duties = benches.duty_transfer(data["time"], data["v(pwm)"], data["v(ea_inp)"], vdd)
+        data = read_table(run(signoff, "duty", corner) / "duty.txt", ["v(pwm)", "v(clk)", "v(control_source)"])
+        _, levels, duties, _ = benches.duty_points(data["time"], data["v(pwm)"], data["v(clk)"],
+                                                   data["v(control_source)"], vdd)
         parameters, _ = records.load(run(model, "model", corner))
         predicted, _ = records.duty_record(parameters)
         axes.plot(records.CONTROL, predicted, color=COLOURS[corner], label=f"{corner}, model")

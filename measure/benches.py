@@ -174,11 +174,10 @@ def shortest_pulse(time, pwm, clk, ea_out, ramp, vdd, spans):
     return min(widths)
 
 
-def duty(folder, vdd):
-    data = read_table(folder / "duty.txt", ["v(pwm)", "v(clk)", "v(control_source)", "v(ea_out)", "v(xmacro.ramp)"])
-    time, pwm, clk = data["time"], data["v(pwm)"], data["v(clk)"]
-    spans = duty_spans(time, data["v(control_source)"], DUTY_FIRST, None, DUTY_STEP)
-
+def duty_points(time, pwm, clk, control, vdd):
+    """Judged spans of the duty bench's control levels, with the level, duty and whole clock cycles
+    of each."""
+    spans = duty_spans(time, control, DUTY_FIRST, None, DUTY_STEP)
     levels, duties, cycles = [], [], []
     for start, end, level in spans:
         levels.append(level)
@@ -190,7 +189,13 @@ def duty(folder, vdd):
             if cycles[-1] < DUTY_CYCLES:
                 raise
             duties.append(waveform.high_share(time, pwm, clk, vdd / 2, start, end))
-    levels, duties = np.array(levels), np.array(duties)
+    return spans, np.array(levels), np.array(duties), cycles
+
+
+def duty(folder, vdd):
+    data = read_table(folder / "duty.txt", ["v(pwm)", "v(clk)", "v(control_source)", "v(ea_out)", "v(xmacro.ramp)"])
+    time, pwm, clk = data["time"], data["v(pwm)"], data["v(clk)"]
+    spans, levels, duties, cycles = duty_points(time, pwm, clk, data["v(control_source)"], vdd)
     if min(cycles) < DUTY_CYCLES:
         raise MeasurementError(f"{min(cycles)} whole clock cycles at one control level, {DUTY_CYCLES} needed")
 

@@ -17,39 +17,45 @@ The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 3c8ebb3 with an empty HOME, which took 17 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/sawtooth.toml and signoff/crossing.toml and SIGNOFF OPEN for signoff/pwm_mod.toml, with only the goal of signoff/pending open.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 052abde with an empty HOME and the system's python3 first on PATH, which took 28 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/pwm_mod.toml, signoff/sawtooth.toml and signoff/crossing.toml, and signoff/pending was empty.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| freq_supply_temp | fstab.dev_pct | at most 5 % | 2.055 | 1.654 | 2.13 |
-| freq_temp_stretch | fstab.temp_dev_pct | at most 2 % (stretch) | 1.504 | 1.066 | 1.776 |
-| freq_tracking | ftrack.lin_err_pct | at most 3 % | 1.527 | 1.417 | 1.552 |
-| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.4 | 121.7 | 224.6 |
-| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1487 | 1149 | 1980 |
-| duty_linearity | duty.lin_err_pct | at most 2 % abs | 0.1164 | 0.08385 | 0.1135 |
-| duty_span_low | duty.min_pct | at most 10 % | 0 | 0 | 0 |
-| duty_span_high | duty.max_pct | at least 90 % | 98.78 | 98.66 | 98.7 |
-| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.1564 | 0.3737 | 0.324 |
-| retrace | retrace.frac_pct | at most 3 % | 1.376 | 1.335 | 1.786 |
+| freq_supply_temp | fstab.dev_pct | at most 5 % | 2.186 | 1.776 | 2.158 |
+| freq_temp_stretch | fstab.temp_dev_pct | at most 2 % (stretch) | 1.443 | 1.127 | 1.706 |
+| freq_tracking | ftrack.lin_err_pct | at most 3 % | 1.654 | 1.339 | 1.861 |
+| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.2 | 121.6 | 224.2 |
+| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1484 | 1147 | 1967 |
+| duty_linearity | duty.lin_err_pct | at most 2 % abs | 0.1245 | 0.0592 | 0.1228 |
+| duty_span_low | duty.min_pct | at most 10 % | 0.615 | 0.438 | 0.837 |
+| duty_span_high | duty.max_pct | at least 90 % | 98.75 | 98.67 | 98.71 |
+| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.1229 | 0.2566 | 0.1753 |
+| retrace | retrace.frac_pct | at most 3 % | 1.356 | 1.335 | 1.659 |
 | ea_gain | ea_loop.gain_db | at least 55 dB | 67.86 | 68.12 | 65.42 |
-| ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 80 | 86.66 | 71.96 |
-| supply_current | idd.total_ua | at most 400 uA | 290.2 |  |  |
+| ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 80.0 | 86.66 | 71.96 |
+| supply_current | idd.total_ua | at most 400 uA | 290.9 |  |  |
 | function_typ | macro.freq_khz | 900 to 1100 kHz | 1007 |  |  |
-| function | macro.duty_mid_pct | 40 to 60 % | 49.38 | 50.02 | 50.02 |
-| function_mismatch | macro.duty_mid_pct | 40 to 60 % | 46.19 to 51.88 over 10 samples |  |  |
-| function_mismatch_corners (own row) | macro.duty_mid_pct | 40 to 60 % |  | 46.64 to 53.18 over 10 samples | 46.85 to 52.09 over 10 samples |
+| function | macro.duty_mid_pct | 40 to 60 % | 49.38 | 50.00 | 50.00 |
+| function_mismatch | macro.duty_mid_pct | 40 to 60 % | 46.45 to 52.12 over 10 samples |  |  |
 | bias_stability | bias_loop.pm_deg | at least 60 deg | 83.8 | 85.94 | 82.06 |
 | startup | startup.cycles | at least 5 | 9 | 6 | 12 |
-| pwm_low_until_ready (own row) | startup.early_pwm | at most 0 | 0 | 0 | 0 |
-| model_agreement (model) | model.duty_err_pct | at most 1 % abs | 0.194 |  |  |
-| model_agreement_corners (own row, model) | model.duty_err_pct | at most 1 % abs |  | 0.0846 | 0.7697 |
-| jitter_estimate (own stretch row, model, estimate) | model.jitter_ps | none | 514.6 | 781.5 | 401.7 |
+| model_agreement (model) | model.duty_err_pct | at most 1 % abs | 0.182 |  |  |
+| edge_jitter (stretch, model, estimate) | model.jitter_ps | none | 717 | 1026 | 566 |
+| function_mismatch_corners (own) | macro.duty_mid_pct | 40 to 60 % |  | 46.87 to 53.77 over 10 samples | 47.13 to 52.21 over 10 samples |
+| ripple_mismatch (own) | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.112 to 0.245 over 6 samples | 0.145 to 0.176 over 6 samples |
+| pwm_low_until_ready (own) | startup.early_pwm | at most 0 | 0 | 0 | 0 |
+| model_agreement_corners (own, model) | model.duty_err_pct | at most 1 % abs |  | 0.094 | 0.403 |
+| uvlo_clean (own) | uvlo.toggles | at most 0 | 0 | 0 | 0 |
+| uvlo_rise (own) | uvlo.rise_v | at most 1.52 V | 1.351 | 1.356 | 1.343 |
+| uvlo_hysteresis (own) | uvlo.hysteresis_mv | at least 80 mV | 136.1 | 133.2 | 135.2 |
+| one_pulse (own) | chatter.edges_max | at most 1 | 1 | 1 | 1 |
+| one_pulse_kept (own) | chatter.edges_min | at least 1 | 1 | 1 | 1 |
+| min_on_time (own) | duty.min_on_ns | at most 30 ns | 5.74 | 5.04 | 5.66 |
+| no_skip (own) | duty.skipped_cycles | at most 0 | 0 | 0 | 0 |
 
-Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. The model printed 1005.6, 766.5 and 1340.4 kHz at the nominal setting, against 1007.6, 767.9 and 1346.7 kHz on transistors. All four planted faults were caught in the same run: the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level (model_agreement, 80.07% at tt) and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 18,406 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.376% at tt, 1.335% at ss_cold and 1.786% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings.
+Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. edge_jitter is the locked stretch row on the jitter estimate, which has no limit. It took the place of a goal on the same figure that signoff could not judge, and with it the project's own row jitter_estimate and that goal's entry in signoff/pending were removed. The estimate comes from .noise, since ngspice has no periodic noise analysis, and doc/datasheet.rst gives its contributions. The model printed 1005.3, 766.5 and 1340.0 kHz at the nominal setting, against 1007.5, 767.5 and 1346.0 kHz on transistors. The minimum on-time, one comparator response, is also the lowest duty, so it sets duty_span_low.
 
-The pwm latch came after that run, with its own rows one_pulse, one_pulse_kept, min_on_time and no_skip at every corner and a fifth planted fault, the comparator without its preset (no_skip, 25 skipped cycles at ff_hot). Their figures from `signoff sim` of the chatter and duty benches at 3c06c13 are given in doc/datasheet.rst. In the same runs ripple_duty read 0.165, 0.436 and 0.392% at tt, ss_cold and ff_hot, still met but with less margin than in the table above at ss_cold and ff_hot, as doc/design_notes.rst records.
-
-The locked goal on model.jitter_ps stays open in signoff/pending, because signoff's goals check looks a goal's figure up among the rows' figures only and reports it as not measured. The own stretch row jitter_estimate prints the same figure in its stead. The jitter is an estimate from .noise, since ngspice has no periodic noise analysis.
+All six planted faults were caught in the same run. They are the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level, the supply detector without hysteresis, the comparator without its preset, and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 21,299 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.356% at tt, 1.335% at ss_cold and 1.659% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings, and its row ripple_crossing read 0.225% at fs_cold_low (fs, −40 C, 1.62 V, resistors and capacitors low), against 0.5%.
 
 doc/datasheet.rst gives the electrical characteristics, the model, the plots and the porting from the original circuit. The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, the rows at the crossings in doc/crossings.rst, and the model's records over the whole control and setting ranges in doc/model.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
 
@@ -79,7 +85,7 @@ The tests of the measurement code:
 
 The macro holds no synthesised logic, so there is no logic bench and no place-and-route flow to run.
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures, the parts not built yet, and the items that signoff cannot judge, whose reasons start with 'tool:'.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures and the parts not built yet.
 
 ## Tools
 
