@@ -62,6 +62,8 @@ RUN = $(shell git describe --always --dirty)
 CROSSING_BENCHES := macro retrace ea_loop bias_loop ripple duty chatter uvlo
 # signoff sim draws samples at the first corner only unless the corners are named
 CROSSINGS := ss_cold_low,ff_hot_high,ss_hot_high
+# every bench runs at every crossing, since a row that names its corners runs only there
+ALL_CROSSINGS := $(CROSSINGS),fs_cold_low,fs_hot_high,sf_cold_low,sf_hot_high
 
 mismatch: setup netlist layout
 	-signoff sim signoff/pwm_mod.toml macro --corner tt,ss_cold,ff_hot --samples $(SAMPLES) -j $(JOBS) \
@@ -76,7 +78,7 @@ mismatch: setup netlist layout
 		&& mv build/mismatch.rst doc/
 
 crossings: setup netlist layout
-	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --corner $(ALL_CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings > build/crossings.log 2>&1
 	python3 -m measure.records crossings "\`make crossings\` at $(RUN)" build/crossings \
 		$(CROSSING_BENCHES) > build/crossings.rst && mv build/crossings.rst doc/

@@ -285,3 +285,8 @@ uvlo deck without the corner's supply
 -------------------------------------
 
 The first whole ``signoff run`` with the uvlo bench, in ``.ci/run`` on a fresh clone of a80ba5b, refused uvlo_clean, uvlo_rise and uvlo_hysteresis, because the deck never used {vdd}, which every corner sets. Its ramp ended at 1.62 V at every corner. The planted fault without hysteresis was then reported as not caught, since its row failed without it too. Between the slow ramps, vdd now steps up to the corner's supply and back, so that the falling ramp starts from the detector's operating point. ``signoff sim`` of the bench at tt and ff_hot then gave the rising thresholds and hysteresis of the table above, 1.351 and 1.343 V and 136 and 135 mV, with no extra edge.
+
+Duty bench windows too short at the slow corner
+-----------------------------------------------
+
+Each control level of the duty bench held about 4 us, which holds two whole cycles only above about 750 kHz, and a mismatch sample at 731 kHz at ss_cold gave no value. The bench now measures the period at its corner first and holds each level for the follower's settling and 5.5 periods, and the measurement refuses a level of fewer than four whole cycles. To show that the longer windows alone leave the figures at tt as they were, the present bench and measurement were run on the circuit of 6694989 at tt (``signoff sim signoff/pwm_mod.toml duty --corner tt`` in a checkout of 6694989 with both copied in). That gave lin_err_pct 0.106%, min_pct 0% and max_pct 98.76%, against 0.116%, 0% and 98.78% from the earlier bench on the same circuit. The plain comparator of that circuit gave no pulse with ea_out below the ramp's start and skipped 4 cycles at the levels just above v0, which the latch and the preset now remove.
