@@ -433,7 +433,7 @@ Every sample oscillated, and every duty lay within 40 to 60%. The sigma of the d
 Crossings
 ---------
 
-``make crossings`` at 046e7c4 ran the macro, retrace, ea_loop, bias_loop and ripple benches at three crossings of the specification's ranges, each at 1.62 V:
+``make crossings`` at f9d3c8d ran the macro, retrace, ea_loop, bias_loop, ripple, duty, chatter and uvlo benches at seven crossings of the specification's ranges, each at 1.62 V:
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +454,24 @@ Crossings
      - ss
      - 125 C
      - high
+   * - fs_cold_low
+     - fs
+     - −40 C
+     - low
+   * - fs_hot_high
+     - fs
+     - 125 C
+     - high
+   * - sf_cold_low
+     - sf
+     - −40 C
+     - low
+   * - sf_hot_high
+     - sf
+     - 125 C
+     - high
 
-Every row was met at each, as recorded in doc/crossings.rst. signoff/crossing.toml holds the row no_lockup, ten mismatch samples at each crossing, in every CI run.
+Every row was met at each, as recorded in doc/crossings.rst. The least margins were ripple_duty at sf_cold_low, 0.462% against 0.5%, where VH's ripple reached 2.02 mV, and ea_gain at fs_hot_high, 57.56 dB against 55 dB. signoff/crossing.toml holds the row no_lockup, ten mismatch samples at ss_cold_low, ff_hot_high and ss_hot_high, and ripple_crossing at fs_cold_low and sf_cold_low, in every CI run.
 
 Jitter estimate
 ---------------

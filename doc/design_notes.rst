@@ -289,4 +289,9 @@ The first whole ``signoff run`` with the uvlo bench, in ``.ci/run`` on a fresh c
 Duty bench windows too short at the slow corner
 -----------------------------------------------
 
-Each control level of the duty bench held about 4 us, which holds two whole cycles only above about 750 kHz, and a mismatch sample at 731 kHz at ss_cold gave no value. The bench now measures the period at its corner first and holds each level for the follower's settling and 5.5 periods, and the measurement refuses a level of fewer than four whole cycles. To show that the longer windows alone leave the figures at tt as they were, the present bench and measurement were run on the circuit of 6694989 at tt (``signoff sim signoff/pwm_mod.toml duty --corner tt`` in a checkout of 6694989 with both copied in). That gave lin_err_pct 0.106%, min_pct 0% and max_pct 98.76%, against 0.116%, 0% and 98.78% from the earlier bench on the same circuit. The plain comparator of that circuit gave no pulse with ea_out below the ramp's start and skipped 4 cycles at the levels just above v0, which the latch and the preset now remove.
+Each control level of the duty bench held about 4 us, which holds two whole cycles only above about 750 kHz, and a mismatch sample at 731 kHz at ss_cold gave no value. The bench now measures the period at its corner first and holds each level for the follower's settling and 5.5 periods, and the measurement refuses a level of fewer than four whole cycles. To show that the longer windows alone leave the figures at tt as they were, the present bench and measurement were run on the circuit of 6694989 at tt (``signoff sim signoff/pwm_mod.toml duty --corner tt`` in a checkout of 6694989 with both copied in). That gave lin_err_pct 0.106%, min_pct 0% and max_pct 98.76%, against 0.116%, 0% and 98.78% from the earlier bench on the same circuit. The plain comparator of that circuit gave no pulse with ea_out below the ramp's start, and the bench counted 4 skipped cycles, which the latch and the preset now remove.
+
+Ripple at the skewed crossings
+------------------------------
+
+``make crossings`` at f9d3c8d first ran the ripple bench only at fs_cold_low, because signoff runs a bench only at the corners of its rows, and ripple_crossing names that crossing alone. The target now names every crossing. Its ripple bench then gave 0.18 to 0.38% at six crossings and 0.462% at sf_cold_low (sf, −40 C, 1.62 V, resistors and capacitors low), where VH's ripple was 2.02 mV and v0's 0.63 mV, against 0.7 and 0.5 mV in the budget. There the macro runs at 1287 kHz, so the 20 MHz ripple steps by about half its period from one switching period to the next, and the worst shifts at the 90% level alternate in sign, +0.39% and −0.46%, from cycle to cycle. VH's ripple lies between 1.0 and 2.0 mV at every crossing, so the well filter alone does not bring it to its share away from tt and ff_hot. The row is met, and ripple_crossing now holds sf_cold_low beside fs_cold_low in every CI run. No AC analysis was made at sf_cold_low, so whether the two paths found at ss_cold are the ones that remain there is not known.

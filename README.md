@@ -55,7 +55,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 052a
 
 Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. edge_jitter is the locked stretch row on the jitter estimate, which has no limit. It took the place of a goal on the same figure that signoff could not judge, and with it the project's own row jitter_estimate and that goal's entry in signoff/pending were removed. The estimate comes from .noise, since ngspice has no periodic noise analysis, and doc/datasheet.rst gives its contributions. The model printed 1005.3, 766.5 and 1340.0 kHz at the nominal setting, against 1007.5, 767.5 and 1346.0 kHz on transistors. The minimum on-time, one comparator response, is also the lowest duty, so it sets duty_span_low.
 
-All six planted faults were caught in the same run. They are the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level, the supply detector without hysteresis, the comparator without its preset, and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 21,299 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.356% at tt, 1.335% at ss_cold and 1.659% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings, and its row ripple_crossing read 0.225% at fs_cold_low (fs, −40 C, 1.62 V, resistors and capacitors low), against 0.5%.
+All six planted faults were caught in the same run. They are the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level, the supply detector without hysteresis, the comparator without its preset, and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 21,299 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.356% at tt, 1.335% at ss_cold and 1.659% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings, and its row ripple_crossing read 0.225% at fs_cold_low (fs, −40 C, 1.62 V, resistors and capacitors low), against 0.5%. That row has since gained sf_cold_low, where `make crossings` at f9d3c8d gave 0.462%, the least margin of the seven crossings.
 
 doc/datasheet.rst gives the electrical characteristics, the model, the plots and the porting from the original circuit. The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, the rows at the crossings in doc/crossings.rst, and the model's records over the whole control and setting ranges in doc/model.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
 
