@@ -398,7 +398,7 @@ The rising threshold lies 0.26 V or more below the lowest supply of 1.62 V at ev
 Mismatch
 --------
 
-``make mismatch`` at 9d76520 ran 100 fixed-seed mismatch samples of the macro bench at each corner and at three crossings, with the sawtooth core extracted. The record is in doc/mismatch.rst.
+``make mismatch`` at f9d3c8d ran 100 fixed-seed mismatch samples of the macro bench at each corner and at three crossings, and 20 of the ripple bench at each corner, with the sawtooth core extracted. The record is in doc/mismatch.rst.
 
 .. list-table::
    :header-rows: 1
@@ -409,26 +409,30 @@ Mismatch
      - D mean (%)
      - D sigma (%)
      - D min to max (%)
+     - ripple duty shift, worst of 20 (% abs)
    * - tt
-     - 1007.3
-     - 34.0
-     - 49.65
-     - 1.90
-     - 43.97 to 54.25
+     - 1005.9
+     - 32.9
+     - 49.37
+     - 1.88
+     - 45.10 to 55.32
+     - 0.17
    * - ss_cold
-     - 766.6
-     - 30.8
-     - 50.34
-     - 2.14
-     - 44.43 to 55.81
+     - 765.6
+     - 30.2
+     - 50.06
+     - 2.12
+     - 44.90 to 56.78
+     - 0.26
    * - ff_hot
-     - 1345.9
-     - 40.1
-     - 50.30
-     - 1.82
-     - 44.67 to 54.54
+     - 1344.2
+     - 38.5
+     - 49.99
+     - 1.80
+     - 46.14 to 55.56
+     - 0.20
 
-Every sample oscillated, and every duty lay within 40 to 60%. The sigma of the duty at mid-window is 1.8 to 2.1% at every corner and crossing, above the 1.7% that the architecture planned.
+Every sample oscillated, every duty lay within 40 to 60%, and every ripple shift within 0.5%. The sigma of the duty at mid-window is 1.8 to 2.1% at every corner and crossing, above the 1.7% that the architecture planned. VH's ripple over the 20 samples reached 0.58 mV at tt, 1.20 mV at ss_cold and 0.53 mV at ff_hot.
 
 Crossings
 ---------
