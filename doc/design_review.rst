@@ -130,8 +130,8 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
    * - G5
      - ripple_duty was judged without mismatch. Six samples of the ripple bench gave up to 0.637% at ss_cold and 0.541% at ff_hot, against 0.5%, with 1.7 to 2.5 mV of ripple at VH against a budget of 0.7 mV. At fs, -40 C, 1.62 V with low passives the bench gave 0.654% without mismatch.
      - high
-     - OTA1's input pair and OTA2's steering pair sit in a well of their own, fed from vdd through an RC filter, and the IB2 cascode takes its gate from the filtered line. The comparator's preset (M1) removes the stale decisions at the 10% level. The ripple bench holds its time step to 0.5 ns and judges only the cycles after both of its runs are steady.
-     - ripple (ripple_duty) at the three corners, ripple_mismatch over six samples at ss_cold and ff_hot, and ripple_crossing at fs_cold_low in signoff/crossing.toml
+     - OTA1's input pair and OTA2's steering pair sit in a well of their own, fed from vdd through an RC filter, and the IB2 cascode takes its gate from the filtered line. The comparator's preset (M1) removes the stale decisions at the 10% level. The ripple bench holds its time step to 0.5 ns and judges only the cycles after both of its runs are steady. VH's ripple stays above its 0.7 mV share at ss_cold (1.0 mV) and at the seven crossings (1.0 to 2.0 mV), as doc/design_notes.rst records.
+     - ripple (ripple_duty) at the three corners, ripple_mismatch over six samples at ss_cold and ff_hot, and ripple_crossing at fs_cold_low and sf_cold_low in signoff/crossing.toml
    * - G6
      - Each control level of the duty bench judged about 4 us, which holds two whole cycles only above about 750 kHz. A mismatch sample at 731 kHz at ss_cold gave one whole cycle at the 0.50 V level and no value.
      - medium
