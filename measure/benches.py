@@ -258,13 +258,13 @@ def ripple_cycles(folder, vdd):
         raise MeasurementError(f"{len(windows)} control levels found in the clean run, 3 expected")
     period = 1 / waveform.frequency(clean["time"], clean["v(clk)"], vdd / 2, SETTLE, cycles=3)
 
+    # Judging starts once both runs are steady, because ripple moves the instant at which bias_ok
+    # rises, and the first cycles after it do not compare.
+    clean_steady = settled(clean["time"], clean["v(pwm)"], vdd)
     cycles = {}
     for phase in ("0", "90", "180", "270"):
         rippled = read_table(folder / f"ripple_{phase}.txt", names)
-        # Judging starts once both runs are steady, because ripple moves the instant at which
-        # bias_ok rises, and the first cycles after it do not compare.
-        steady = max(settled(clean["time"], clean["v(pwm)"], vdd),
-                     settled(rippled["time"], rippled["v(pwm)"], vdd))
+        steady = max(clean_steady, settled(rippled["time"], rippled["v(pwm)"], vdd))
         starts, shifts = [], []
         for begin, end, _ in windows:
             # clean cycles are taken one period wider, so that an edge moved across the
