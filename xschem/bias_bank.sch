@@ -50,7 +50,7 @@ sits about one overdrive
 lower} 2575 -385 0 0 0.2 0.2 {}
 T {the cascode's gate takes the
 filtered line, body on vdd, so
-its overlap sees no ripple} 2745 -215 0 0 0.2 0.2 {}
+its overlap sees no ripple} 2745 -165 0 0 0.2 0.2 {}
 T {eight units of 4/4} 3015 -385 0 0 0.2 0.2 {}
 T {13/32 of the diode, IB3 = 0.41 IFS, so that
 the drawn ramp with its MIM fringe runs at 1 MHz} 3495 -385 0 0 0.2 0.2 {}
@@ -190,7 +190,7 @@ N 2360 -345 2360 -280 {lab=ib2_cascode}
 N 2360 -250 2360 -280 {lab=ib2_cascode}
 N 2360 -220 2360 -160 {lab=ib2}
 N 2360 -160 2440 -160 {lab=ib2}
-N 2400 -250 2480 -250 {lab=cascode_filtered}
+N 2400 -250 2520 -250 {lab=cascode_filtered}
 N 2560 -450 2560 -500 {lab=vdd}
 N 2560 -420 2560 -450 {lab=vdd}
 N 2520 -420 2520 -360 {lab=cascode}
@@ -522,7 +522,7 @@ C {devices/lab_pin.sym} 1780 180 0 0 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 1920 -270 0 0 {name=l6 lab=vdd}
 C {devices/lab_wire.sym} 2240 -390 0 0 {name=l7 lab=window_filtered}
 C {devices/lab_wire.sym} 2330 -345 0 0 {name=l8 lab=ib2_cascode}
-C {devices/lab_wire.sym} 2480 -250 0 0 {name=l9 lab=cascode_filtered}
+C {devices/lab_wire.sym} 2520 -250 0 0 {name=l9 lab=cascode_filtered}
 C {devices/lab_pin.sym} 2520 180 0 0 {name=l10 lab=iref}
 C {devices/lab_pin.sym} 2660 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_wire.sym} 2800 -280 0 0 {name=l12 lab=cascode_filtered}

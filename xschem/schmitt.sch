@@ -217,9 +217,9 @@ gate-to-body capacitance and OTA2's junctions} 420 -100 0 0 0.2 0.2 {}
 T {the steering wells share the
 pair's filtered well} -760 -230 0 0 0.2 0.2 {}
 T {0.35/34: about 34 kohm, as long as R0.
-The wells draw no current} 2630 -345 0 0 0.2 0.2 {}
+The wells draw no current} 2520 -410 0 1 0.2 0.2 {}
 T {30 x 30: about 1.8 pF, pole
-near 2.6 MHz} 2630 -195 0 0 0.2 0.2 {}
+near 2.6 MHz} 2520 -235 0 1 0.2 0.2 {}
 N 2120 -440 2600 -440 {}
 N 2120 340 2600 340 {}
 N 2600 -440 2600 -360 {}
