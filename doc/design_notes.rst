@@ -295,3 +295,8 @@ Ripple at the skewed crossings
 ------------------------------
 
 ``make crossings`` at f9d3c8d first ran the ripple bench only at fs_cold_low, because signoff runs a bench only at the corners of its rows, and ripple_crossing names that crossing alone. The target now names every crossing. Its ripple bench then gave 0.18 to 0.38% at six crossings and 0.462% at sf_cold_low (sf, −40 C, 1.62 V, resistors and capacitors low), where VH's ripple was 2.02 mV and v0's 0.63 mV, against 0.7 and 0.5 mV in the budget. There the macro runs at 1287 kHz, so the 20 MHz ripple steps by about half its period from one switching period to the next, and the worst shifts at the 90% level alternate in sign, +0.39% and −0.46%, from cycle to cycle. VH's ripple lies between 1.0 and 2.0 mV at every crossing, so the well filter alone does not bring it to its share away from tt and ff_hot. The row is met, and ripple_crossing now holds sf_cold_low beside fs_cold_low in every CI run. No AC analysis was made at sf_cold_low, so whether the two paths found at ss_cold are the ones that remain there is not known.
+
+Duty plot after the duty bench moved its levels
+-----------------------------------------------
+
+``make plots`` on the run folders of 052abde stopped with "no column v(ea_inp)", because the duty bench now writes its control source instead, and the plot still read the levels as the earlier bench had. The plot now takes the levels and duties from the same function as the duty measurement, so that the two cannot part again. The duty bench's figures at the three corners were unchanged by that split (its post step rerun on the same folders).
