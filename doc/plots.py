@@ -86,9 +86,12 @@ def frequency_temperature(signoff, out):
 
 
 def ripple(signoff, out, corner="tt"):
-    cycles, _ = benches.ripple_cycles(run(signoff, "ripple", corner), CORNERS[corner]["vdd"])
+    data = benches.read_ripple(run(signoff, "ripple", corner))
+    levels = benches.ripple_cycles(data, CORNERS[corner]["vdd"])
     figure, axes = plt.subplots(figsize=SIZE)
-    for (phase, (starts, shifts)), marker in zip(cycles.items(), "osv^"):
+    for phase, marker in zip(benches.RIPPLE_PHASES, "osv^"):
+        starts = np.concatenate([phases[phase][0] for _, _, phases in levels])
+        shifts = np.concatenate([phases[phase][1] - np.mean(clean[1]) for _, clean, phases in levels])
         axes.plot(starts * 1e6, shifts, marker, fillstyle="none", markersize=4, label=f"phase {phase}")
     for limit in (-0.5, 0.5):
         axes.axhline(limit, color="k", linewidth=0.8, linestyle="--")

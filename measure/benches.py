@@ -23,6 +23,12 @@ DUTY_STEP = 0.005
 DUTY_CYCLES = 4
 
 RIPPLE_FREQUENCY = 20e6
+RIPPLE_PHASES = ("0", "90", "180", "270")
+
+# the ripple bench's clean cycles at each level, and the time after the ripple starts at a new
+# phase before its cycles are judged, which is several time constants of the supply filters
+RIPPLE_CLEAN_CYCLES = 3
+RIPPLE_GUARD = 0.25e-6
 POWER_UP_ORDERS = ("together", "reference_late", "reference_first", "setting_late")
 
 # duty point and the control level that gives it
@@ -229,69 +235,102 @@ def duty(folder, vdd):
     return figures
 
 
-def cycle_shifts(clean, rippled, period):
-    """Duty change of each rippled cycle against the clean cycle that starts nearest to it."""
-    (clean_starts, clean_duties), (starts, duties) = clean, rippled
-    if len(clean_starts) == 0 or len(starts) == 0:
-        raise MeasurementError("no whole cycles to compare")
-    shifts = []
-    for begin, value in zip(starts, duties):
-        nearest = np.argmin(np.abs(clean_starts - begin))
-        if abs(clean_starts[nearest] - begin) > period / 2:
-            raise MeasurementError(f"no clean cycle near the rippled cycle at {begin:.4g} s")
-        shifts.append(value - clean_duties[nearest])
-    return np.array(shifts)
+def on_spans(time, envelope, begin, end):
+    """Intervals between begin and end over which the ripple's envelope is on."""
+    inside = (time >= begin) & (time <= end)
+    on = envelope[inside] > 0.5
+    times = time[inside]
+    edges = np.nonzero(np.diff(on.astype(int)))[0]
+    rises = [times[index + 1] for index in edges if not on[index]]
+    falls = [times[index] for index in edges if on[index]]
+    if on[0] or on[-1] or len(rises) != len(falls):
+        raise MeasurementError(f"the ripple is on at a level's edge between {begin:.4g} and {end:.4g} s")
+    return list(zip(rises, falls))
 
 
-def cycle_shift(clean, rippled, period):
-    """Largest duty change of a rippled cycle against the clean cycle that starts nearest to it."""
-    return fit.worst(cycle_shifts(clean, rippled, period))
+def whole_cycles(time, pwm, vdd, start, stop):
+    """Start, duty, period and falling edge of each whole pwm cycle between start and stop."""
+    starts, duties = waveform.duty_cycles(time, pwm, vdd / 2, start, stop)
+    rises = waveform.crossings(time, pwm, vdd / 2, "rise")
+    ends = np.array([rises[rises > begin][0] for begin in starts])
+    periods = ends - starts
+    return starts, duties, periods, starts + duties / 100 * periods
 
 
-def ripple_cycles(folder, vdd):
-    """Start and duty change of every judged rippled cycle, for each ripple phase, with the clean
-    run's control windows."""
-    names = ["v(pwm)", "v(clk)", "v(ea_inp)"]
-    clean = read_table(folder / "ripple_clean.txt", names)
-    windows = level_windows(clean["time"], clean["v(ea_inp)"], 1e-6)
+def phase_gap(phases):
+    """Largest gap in degrees between the ripple's phases at the judged edges, around the circle."""
+    ordered = np.sort(np.mod(phases, 360.0))
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 360.0]]))))
+
+
+RIPPLE_NODES = {"vh_ripple_mv": "v(xmacro.threshold)", "v0_ripple_mv": "v(xmacro.v0)", "ea_out_ripple_mv": "v(ea_out)"}
+
+
+def read_ripple(folder):
+    return read_table(folder / "ripple.txt",
+                      ["v(pwm)", "v(clk)", "v(control_source)", "v(envelope)", "v(vdd)", "v(vdd_clean)",
+                       *RIPPLE_NODES.values()])
+
+
+def ripple_cycles(data, vdd):
+    """Each level of the ripple run, with its clean cycles and the judged rippled cycles of each phase."""
+    time, pwm = data["time"], data["v(pwm)"]
+    windows = level_windows(time, data["v(control_source)"], 1e-6)
     if len(windows) != 3:
-        raise MeasurementError(f"{len(windows)} control levels found in the clean run, 3 expected")
-    period = 1 / waveform.frequency(clean["time"], clean["v(clk)"], vdd / 2, SETTLE, cycles=3)
+        raise MeasurementError(f"{len(windows)} control levels found, 3 expected")
 
-    # Judging starts once both runs are steady, because ripple moves the instant at which bias_ok
-    # rises, and the first cycles after it do not compare.
-    clean_steady = settled(clean["time"], clean["v(pwm)"], vdd)
-    cycles = {}
-    for phase in ("0", "90", "180", "270"):
-        rippled = read_table(folder / f"ripple_{phase}.txt", names)
-        steady = max(clean_steady, settled(rippled["time"], rippled["v(pwm)"], vdd))
-        starts, shifts = [], []
-        for begin, end, _ in windows:
-            # clean cycles are taken one period wider, so that an edge moved across the
-            # start of the span still finds its clean neighbour
-            first = max(begin + SETTLE, steady)
-            span = (first, end - period / 4)
-            wider = (first - period, end)
-            judged = waveform.duty_cycles(rippled["time"], rippled["v(pwm)"], vdd / 2, *span)
-            shifts.append(cycle_shifts(waveform.duty_cycles(clean["time"], clean["v(pwm)"], vdd / 2, *wider),
-                                       judged, period))
-            starts.append(judged[0])
-        cycles[phase] = (np.concatenate(starts), np.concatenate(shifts))
-    return cycles, windows
+    levels = []
+    for index, (begin, end, level) in enumerate(windows):
+        spans = on_spans(time, data["v(envelope)"], begin, end)
+        if len(spans) != len(RIPPLE_PHASES):
+            raise MeasurementError(f"{len(spans)} rippled spans at the {level:.3f} V level, "
+                                   f"{len(RIPPLE_PHASES)} expected")
+
+        # the lowest level starts with the power-up, the others with a control step
+        first = settled(time, pwm, vdd) if index == 0 else begin + SETTLE
+        clean = whole_cycles(time, pwm, vdd, first, spans[0][0])
+        if len(clean[0]) < RIPPLE_CLEAN_CYCLES:
+            raise MeasurementError(f"{len(clean[0])} clean cycles at the {level:.3f} V level, "
+                                   f"{RIPPLE_CLEAN_CYCLES} needed")
+
+        # the ripple's phase at each judged pwm fall, from ten periods of the ripple itself
+        phases = {}
+        for name, (on, off) in zip(RIPPLE_PHASES, spans):
+            starts, duties, periods, falls = whole_cycles(time, pwm, vdd, on + RIPPLE_GUARD, off)
+            if len(starts) == 0:
+                raise MeasurementError(f"no whole cycle with ripple at phase {name} of the {level:.3f} V level")
+            offset = waveform.sine_phase(time, data["v(vdd)"] - data["v(vdd_clean)"], RIPPLE_FREQUENCY,
+                                         on + 0.1e-6, 10)
+            angle = np.degrees(2 * np.pi * RIPPLE_FREQUENCY * falls + offset)
+            phases[name] = (starts, duties, periods, angle)
+        levels.append((level, clean, phases))
+    return levels
 
 
 def ripple(folder, vdd):
-    cycles, windows = ripple_cycles(folder, vdd)
-    figures = {"duty_shift_pct": abs(fit.worst(np.concatenate([shifts for _, shifts in cycles.values()])))}
+    data = read_ripple(folder)
+    levels = ripple_cycles(data, vdd)
+    figures = {"duty_shift_pct": 0.0, "period_shift_pct": 0.0, "clean_spread_pct": 0.0, "phase_gap_deg": 0.0}
+    for name, (_, clean, phases) in zip(("low", "middle", "high"), levels):
+        _, clean_duties, clean_periods, _ = clean
+        duty, period = np.mean(clean_duties), np.mean(clean_periods)
+        shifts = np.concatenate([duties - duty for _, duties, _, _ in phases.values()])
+        moves = np.concatenate([100 * (periods / period - 1) for _, _, periods, _ in phases.values()])
+        angles = np.concatenate([angle for _, _, _, angle in phases.values()])
+        figures[f"duty_shift_pct_{name}"] = float(np.max(np.abs(shifts)))
+        figures[f"cycles_{name}"] = min(len(starts) for starts, _, _, _ in phases.values())
+        figures["duty_shift_pct"] = max(figures["duty_shift_pct"], figures[f"duty_shift_pct_{name}"])
+        figures["period_shift_pct"] = max(figures["period_shift_pct"], float(np.max(np.abs(moves))))
+        figures["clean_spread_pct"] = max(figures["clean_spread_pct"], float(np.ptp(clean_duties)))
+        figures["phase_gap_deg"] = max(figures["phase_gap_deg"], phase_gap(angles))
 
-    nodes = {"vh_ripple_mv": "v(xmacro.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
-             "ea_out_ripple_mv": "v(ea_out)"}
-    rippled = read_table(folder / "ripple_0.txt", ["v(clk)", *nodes.values()])
-    begin = windows[1][0] + SETTLE
-    falls = waveform.crossings(rippled["time"], rippled["v(clk)"], vdd / 2, "fall")
-    start = falls[falls > begin][0] + 100e-9
-    for name, node in nodes.items():
-        amplitude = waveform.amplitude_at(rippled["time"], rippled[node], RIPPLE_FREQUENCY, start, 10)
+    # 20 MHz amplitudes over ten ripple periods, from the first judged cycle of the middle level
+    _, _, phases = levels[1]
+    first = phases[RIPPLE_PHASES[0]][0][0]
+    falls = waveform.crossings(data["time"], data["v(clk)"], vdd / 2, "fall")
+    start = falls[falls > first][0] + 100e-9
+    for name, node in RIPPLE_NODES.items():
+        amplitude = waveform.amplitude_at(data["time"], data[node], RIPPLE_FREQUENCY, start, 10)
         figures[name] = amplitude * 1e3
     return figures
 

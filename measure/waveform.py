@@ -90,6 +90,16 @@ def amplitude_at(time, value, frequency, start, periods):
     return float(2 * abs(np.mean(sample * np.exp(-1j * phase))))
 
 
+def sine_phase(time, value, frequency, start, periods):
+    """Phase in radians of a sine at frequency, value = A sin(2 pi f t + phase), over a whole number of
+    its periods from start."""
+    grid = start + np.arange(200 * periods) / (200 * frequency)
+    if grid[-1] > time[-1]:
+        raise MeasurementError(f"the waveform ends before {periods} periods at {frequency:.4g} Hz")
+    sample = np.interp(grid, time, value)
+    return float(np.angle(np.mean(sample * np.exp(-2j * np.pi * frequency * grid))) + np.pi / 2)
+
+
 def edges_per_period(time, value, marker, level, start, stop):
     """Rising edges of value in each whole period of marker, from one rising edge of marker to the
     next, between start and stop."""

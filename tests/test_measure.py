@@ -144,13 +144,28 @@ def test_worst_keeps_the_largest_in_either_order(values, expected):
     assert fit.worst(values) == expected
 
 
-def test_cycle_shift_in_either_order():
-    starts = np.array([0.0, 1e-6, 2e-6])
-    clean = (starts, np.array([50.0, 50.0, 50.0]))
-    assert benches.cycle_shift(clean, (starts, np.array([50.2, 49.4, 50.1])), 1e-6) == pytest.approx(-0.6)
-    assert benches.cycle_shift(clean, (starts, np.array([49.4, 50.2, 50.1])), 1e-6) == pytest.approx(-0.6)
-    assert benches.cycle_shift(clean, (starts + 0.1e-6, np.array([50.7, 50.0, 50.0])), 1e-6) == \
-        pytest.approx(0.7)
+def test_ripple_reads_each_shift_against_the_clean_cycles():
+    figures = benches.ripple(CASES / "ripple_shifted", VDD)
+    assert figures["duty_shift_pct"] == pytest.approx(0.2, abs=0.002)
+    assert figures["duty_shift_pct_middle"] == pytest.approx(0.2, abs=0.002)
+    assert figures["duty_shift_pct_low"] == pytest.approx(0, abs=0.002)
+    assert figures["period_shift_pct"] == pytest.approx(0.3, abs=0.002)
+    assert figures["clean_spread_pct"] == pytest.approx(0, abs=0.002)
+    assert figures["cycles_low"] == figures["cycles_middle"] == figures["cycles_high"] == 5
+    assert figures["phase_gap_deg"] == pytest.approx(90, abs=1)
+    assert figures["vh_ripple_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["v0_ripple_mv"] == pytest.approx(0.3, rel=0.01)
+    assert figures["ea_out_ripple_mv"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_ripple_refuses_a_level_with_a_phase_missing():
+    with pytest.raises(MeasurementError, match="3 rippled spans"):
+        benches.ripple(CASES / "ripple_three_phases", VDD)
+
+
+def test_phase_gap_wraps_around_the_circle():
+    assert benches.phase_gap(np.array([10.0, 100.0, 190.0, 280.0])) == pytest.approx(90)
+    assert benches.phase_gap(np.array([350.0, 370.0, 20.0])) == pytest.approx(330)
 
 
 def test_amplitude_at_20_mhz():

@@ -242,6 +242,67 @@ def uvlo_case(name, rise, fall, chatter):
           {"time": grid, "v(vdd)": supply, "v(bias_ok)": supply * ready(grid, edges)})
 
 
+def ripple_case(name, phases=4):
+    """The ripple bench's run on an ideal modulator at 1 MHz: each of three levels at 10, 50 and 90%
+    holds 4 us clean and then ripple at four phases of 5.5 us each. The second judged cycle at phase 90
+    of the middle level is 0.2% longer in duty, and at phase 0 of the high level one period is 3 ns
+    longer and the next 3 ns shorter. With fewer phases the high level's last ones are left out."""
+    period, delay, reset, stop = 1e-6, 10e-9, 15e-9, 99e-6
+    levels = ((0.0, 0.30, 10.0), (36e-6, 0.50, 50.0), (67e-6, 0.70, 90.0))
+    spans = []
+    for index, (begin, _, _) in enumerate(levels):
+        clean_end = (10e-6 if index == 0 else begin + 7e-6) + 0.25e-6
+        count = phases if index == 2 else 4
+        spans += [(index, k, clean_end + 6e-6 * k, clean_end + 6e-6 * k + 5.5e-6) for k in range(count)]
+
+    rises, widths = [], []
+    release = 0.5e-6
+    while release + period < stop:
+        rise = release + delay
+        index = max(i for i, (begin, _, _) in enumerate(levels) if rise >= begin)
+        length = period
+        duty = levels[index][2]
+        inside = [(level, k, on) for level, k, on, off in spans if on <= rise <= off]
+        if inside:
+            level, k, on = inside[0]
+            count = int(round((rise - on - 0.26e-6) / period))
+            if (level, k, count) == (1, 1, 1):
+                duty += 0.2
+            if (level, k, count) == (2, 0, 2):
+                length += 3e-9
+            if (level, k, count) == (2, 0, 3):
+                length -= 3e-9
+        rises.append(rise)
+        widths.append(duty / 100 * length - EDGE)
+        release += length
+    pwm_time, pwm = pulses(rises, widths, stop)
+    clk_time, clk = pulses([rise - delay - reset for rise in rises], [reset - EDGE] * len(rises), stop)
+
+    control_time, control = stepped([level for _, level, _ in levels], [begin for begin, _, _ in levels[1:]], stop)
+    envelope_time, envelope, phase_time, phase = [0.0], [0.0], [0.0], [0.0]
+    for _, k, on, off in spans:
+        envelope_time += [on, on + 1e-12, off, off + 1e-12]
+        envelope += [0.0, 1.0, 1.0, 0.0]
+        phase_time += [on - 2e-9, on - 1e-9]
+        phase += [phase[-1], k * np.pi / 2]
+    envelope_time.append(stop)
+    envelope.append(0.0)
+    phase_time.append(stop)
+    phase.append(phase[-1])
+
+    dense = np.concatenate([np.arange(44.55e-6, 45.15e-6, 0.5e-9)]
+                           + [np.arange(on, on + 0.7e-6, 6.25e-9) for _, _, on, _ in spans])
+    grid = np.unique(np.concatenate([pwm_time, clk_time, control_time, envelope_time, phase_time, dense, [stop]]))
+    on = np.interp(grid, envelope_time, envelope)
+    wave = on * np.sin(2 * np.pi * 20e6 * grid + np.interp(grid, phase_time, phase))
+    level = np.interp(grid, control_time, control)
+    write(HERE / name / "ripple.txt", {
+        "time": grid, "v(pwm)": on_grid(grid, pwm_time, pwm), "v(clk)": on_grid(grid, clk_time, clk),
+        "v(control_source)": level, "v(envelope)": on, "v(vdd)": VDD + 0.025 * wave, "v(vdd_clean)": np.full(len(grid), VDD),
+        "v(xmacro.threshold)": 0.75 + 1.0e-3 * wave, "v(xmacro.v0)": 0.25 + 0.3e-3 * wave,
+        "v(ea_out)": level + 0.5e-3 * wave})
+
+
 if __name__ == "__main__":
     macro_case()
     duty_case("duty_linear")
@@ -259,3 +320,5 @@ if __name__ == "__main__":
     ea_loop_cases()
     uvlo_case("uvlo_hysteresis", 1.35, 1.20, 0)
     uvlo_case("uvlo_chatter", 1.351, 1.350, 3)
+    ripple_case("ripple_shifted")
+    ripple_case("ripple_three_phases", phases=3)
