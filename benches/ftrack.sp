@@ -1,5 +1,7 @@
 sawtooth frequency against IB3 over the frequency-setting range
 .include $ROOT/benches/loads.spice
+* KLU takes about a tenth off these long runs
+.options klu
 
 .param setting=0.40
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -25,13 +27,15 @@ xclk_load load_vdd 0 clk next_stage
 
 * each run holds six periods of the slowest corner after the bias is up at 6 us,
 * and the sweep goes below 0.07 V so that ff_hot passes 250 kHz
-* The step is held to 0.5 ns, because with 2 ns the highest setting ran 0.5% fast and lin_err_pct
-* read 0.15% low at ff_hot.
+* The step is held to 0.5 ns at every setting, because with 2 ns the highest setting ran 0.5% fast
+* and lin_err_pct read 0.15% low at ff_hot, and a step that grew with the period made the lowest
+* settings run up to 0.6% fast.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+save v(clk) i(vib3)
 foreach vfs 0.06 0.07 0.10 0.15 0.25 0.35 0.45 0.55 0.60
   alterparam setting=$vfs
   reset
