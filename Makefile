@@ -48,8 +48,22 @@ layout-png: doc/sawtooth_layout.png
 doc/sawtooth_layout.png: build/layout/sawtooth.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
+# The configurations run side by side. pwm_mod.toml, the longest, keeps full priority and every core,
+# and the others run beside it at a lower priority on fewer cores, so that none waits for another's
+# tail. Their reports are printed once all have ended.
+SIDE_CONFIGS := $(filter-out signoff/pwm_mod.toml,$(CONFIGS))
+SIDE_JOBS ?= 4
+
 check: setup netlist layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		nice -n 10 signoff run -j $(SIDE_JOBS) $$config > build/check/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/pwm_mod.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 sim: setup netlist layout
 	signoff sim signoff/pwm_mod.toml $(BENCH) --corner $(CORNER)
@@ -72,10 +86,12 @@ mismatch: setup netlist layout
 		--out build/mismatch/crossings > build/mismatch_crossings.log 2>&1
 	-signoff sim signoff/pwm_mod.toml ripple --corner tt,ss_cold,ff_hot --samples $(RIPPLE_SAMPLES) -j $(JOBS) \
 		--out build/mismatch/ripple > build/mismatch_ripple.log 2>&1
+	-signoff sim signoff/crossing.toml ripple --corner sf_cold_low --samples $(RIPPLE_SAMPLES) -j $(JOBS) \
+		--out build/mismatch/ripple_crossing > build/mismatch_ripple_crossing.log 2>&1
 	python3 -m measure.records mismatch \
 		"\`make mismatch\` with $(SAMPLES) samples of the macro and $(RIPPLE_SAMPLES) of the ripple bench at $(RUN)" \
-		build/mismatch/corners build/mismatch/crossings build/mismatch/ripple > build/mismatch.rst \
-		&& mv build/mismatch.rst doc/
+		build/mismatch/corners build/mismatch/crossings build/mismatch/ripple build/mismatch/ripple_crossing \
+		> build/mismatch.rst && mv build/mismatch.rst doc/
 
 crossings: setup netlist layout
 	-signoff sim signoff/crossing.toml $(CROSSING_BENCHES) --corner $(ALL_CROSSINGS) --samples 0 -j $(JOBS) \
