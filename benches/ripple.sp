@@ -11,9 +11,9 @@ pwm_mod duty cycle with 50 mVpp at 20 MHz on vdd, cycle by cycle against clean c
 .param amplitude=0.025 frequency=20e6
 .param low=0.30 middle=0.50 high=0.70
 .param step_middle=60u step_high=90u
-.param on_1=10u off_1=12u on_2=14u off_2=16u on_3=18u off_3=20u on_4=22u off_4=24u
-.param on_5=40u off_5=42u on_6=44u off_6=46u on_7=48u off_7=50u on_8=52u off_8=54u
-.param on_9=70u off_9=72u on_10=74u off_10=76u on_11=78u off_11=80u on_12=82u off_12=84u
+.param on_1=20u off_1=22u on_2=24u off_2=26u on_3=28u off_3=30u on_4=32u off_4=34u
+.param on_5=50u off_5=52u on_6=54u off_6=56u on_7=58u off_7=60u on_8=62u off_8=64u
+.param on_9=80u off_9=82u on_10=84u off_10=86u on_11=88u off_11=90u on_12=92u off_12=94u
 vsupply vdd_clean 0 pwl(0 0 1u {vdd})
 bripple vdd vdd_clean v={amplitude}*v(envelope)*sin(2*pi*{frequency}*time + v(phase))
 venvelope envelope 0 pwl(0 0
@@ -45,10 +45,10 @@ option numdgt=9
 
 * window, period and first pulse at this corner, without ripple
 save v(pwm) v(clk) v(xmacro.v0) v(xmacro.ramp)
-tran 2n 10u 0 2n
-meas tran pedestal avg v(xmacro.v0) from=7u to=10u
-meas tran top max v(xmacro.ramp) from=7u to=10u
-meas tran two_periods trig v(clk) val=0.8 td=6u rise=1 targ v(clk) val=0.8 td=6u rise=3
+tran 2n 12u 0 2n
+meas tran pedestal avg v(xmacro.v0) from=8u to=12u
+meas tran top max v(xmacro.ramp) from=8u to=12u
+meas tran two_periods trig v(clk) val=0.8 td=7u rise=1 targ v(clk) val=0.8 td=7u rise=3
 meas tran first_pulse when v(pwm)=0.8 rise=1
 
 * control levels at 10, 50 and 90% of the window
@@ -63,7 +63,7 @@ alterparam high=$&level
 * Each phase holds one whole cycle more than fit in 5 us less a quarter period at the middle and
 * high levels, and from the steady start to 16 us less a quarter period at the lowest, so that it
 * judges as many cycles as four runs from power-up did, after 0.25 us for the supply filters to take
-* up the ripple. The lowest level is judged from 3 us after the first pulse, or from 6 us, as in
+* up the ripple. A tenth of a period more covers the ripple's own lengthening of the period. The lowest level is judged from 3 us after the first pulse, or from 6 us, as in
 * settled() of the measurement.
 let period = two_periods/2
 let steady = first_pulse + 3u
@@ -73,8 +73,8 @@ end
 let clean = 4*period
 let settle = 3u
 let lengths = vector(3)
-let lengths[0] = 0.25u + period*(floor((16u - steady)/period - 0.25) + 1) + 20n
-let lengths[1] = 0.25u + period*(floor(5u/period - 0.25) + 1) + 20n
+let lengths[0] = 0.25u + period*(floor((16u - steady)/period - 0.25) + 1.1)
+let lengths[1] = 0.25u + period*(floor(5u/period - 0.25) + 1.1)
 let lengths[2] = lengths[1]
 let ons = vector(12)
 let begin = steady + clean
