@@ -50,17 +50,20 @@ doc/sawtooth_layout.png: build/layout/sawtooth.gds layout/render.py
 
 # The configurations run side by side. pwm_mod.toml, the longest, keeps full priority and every core,
 # and the others run beside it at a lower priority on fewer cores, so that none waits for another's
-# tail. Their reports are printed once all have ended.
+# tail. Their reports are printed once all have ended, each with its wall and CPU time.
 SIDE_CONFIGS := $(filter-out signoff/pwm_mod.toml,$(CONFIGS))
 SIDE_JOBS ?= 4
+TIMED = TIMEFORMAT="$$name: %0R s wall, %0U s user"; time
 
 check: setup netlist layout
 	@mkdir -p build/check; status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
-		nice -n 10 signoff run -j $(SIDE_JOBS) $$config > build/check/$$(basename $$config .toml).log 2>&1 & \
+		name=$$(basename $$config .toml); \
+		name=$$name bash -c '$(TIMED) nice -n 10 signoff run -j $(SIDE_JOBS) "$$0"' $$config \
+			> build/check/$$name.log 2>&1 & \
 		pids="$$pids $$!"; \
 	done; \
-	signoff run signoff/pwm_mod.toml || status=1; \
+	name=pwm_mod bash -c '$(TIMED) signoff run signoff/pwm_mod.toml' || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIDE_CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
 	exit $$status

@@ -1,7 +1,8 @@
 sawtooth frequency against IB3 over the frequency-setting range
 .include $ROOT/benches/loads.spice
-* KLU takes about a tenth off these long runs
-.options klu
+* KLU takes about a tenth off these long runs. trtol=1 lets the step shrink at the trip and the
+* reset, so that the step can be 2 ns over the ramp.
+.options klu trtol=1
 
 .param setting=0.40
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -27,9 +28,9 @@ xclk_load load_vdd 0 clk next_stage
 
 * each run holds six periods of the slowest corner after the bias is up at 6 us,
 * and the sweep goes below 0.07 V so that ff_hot passes 250 kHz
-* The step is held to 0.5 ns at every setting, because with 2 ns the highest setting ran 0.5% fast
-* and lin_err_pct read 0.15% low at ff_hot, and a step that grew with the period made the lowest
-* settings run up to 0.6% fast.
+* The step is at most 2 ns with trtol=1. At ff_hot every setting's frequency then lies within 0.03%
+* of that with a step of 0.5 ns and the default trtol. With the default trtol, 2 ns ran the highest
+* setting 0.5% fast, and a step that grew with the period ran the lowest settings up to 0.6% fast.
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,7 +41,7 @@ foreach vfs 0.06 0.07 0.10 0.15 0.25 0.35 0.45 0.55 0.60
   alterparam setting=$vfs
   reset
   let stop = 6e-6 + 6 * 0.4 / (0.77e6 * $vfs)
-  tran 0.5n $&stop 0 0.5n
+  tran 2n $&stop 0 2n
   wrdata ftrack_{$vfs}.txt v(clk) i(vib3)
 end
 .endc

@@ -1,8 +1,9 @@
 pwm_mod duty cycle with 50 mVpp at 20 MHz on vdd, cycle by cycle against clean cycles at the same level
 .include $ROOT/spice/pwm_mod.spice
 .include $ROOT/benches/loads.spice
-* KLU takes about a tenth off this long run, with its figures within the bench's own spread
-.options klu
+* KLU takes about a tenth off this long run. trtol=1 lets the step shrink wherever the circuit
+* moves fast, so that the step can be 1 ns elsewhere.
+.options klu trtol=1
 
 * Each control level runs clean first and then with ripple at four phases in turn, all in one run
 * from a single power-up. The ripple fades in and out over one of its periods. While it is off, the
@@ -100,8 +101,9 @@ while segment < 12
 end
 let stop = off + 100n
 
-* The step is held to 0.5 ns, because at 1 ns the clean cycles spread by 0.34% of duty at ff_hot,
-* which the comparison takes for the ripple's effect.
+* The step is at most 1 ns with trtol=1. At ff_hot the clean cycles then spread by 0.058% of duty,
+* against 0.066% with a step of 0.5 ns and the default trtol, at about half the time, while 1 ns with
+* the default trtol spread them by 0.22%, which the comparison takes for the ripple's effect.
 reset
 save v(pwm) v(clk) v(control_source) v(envelope) v(vdd) v(vdd_clean) v(ea_out) v(xmacro.v0) v(xmacro.threshold)
 let segment = 0
@@ -110,7 +112,7 @@ while segment < 12
   stop when time = $&pause
   let segment = segment + 1
 end
-tran 0.5n $&stop 0 0.5n
+tran 1n $&stop 0 1n
 
 * phase k of each level is set to k times 90 degrees at the last pwm fall before its span
 let segment = 0
