@@ -300,3 +300,164 @@ Duty plot after the duty bench moved its levels
 -----------------------------------------------
 
 ``make plots`` on the run folders of 052abde stopped with "no column v(ea_inp)", because the duty bench now writes its control source instead, and the plot still read the levels as the earlier bench had. The plot now takes the levels and duties from the same function as the duty measurement, so that the two cannot part again. The duty bench's figures at the three corners were unchanged by that split (its post step rerun on the same folders).
+
+CI time of the ripple and tracking benches
+------------------------------------------
+
+``.ci/run`` on a fresh clone of fb72fec, run here with the system's python3 first on PATH, took 2,519 s of wall time and 12,236 s of user time, with some of the runs below going on beside it. The ripple bench was over half of that. Each of its runs powered the macro up five times, once for its set-up and once for each of a clean run and four rippled runs of 32 us, and only the last part of each level was judged. The tracking bench held a step of 0.5 ns over nine settings that power up in turn.
+
+The ripple bench now runs each control level clean and then with ripple at four phases in turn, all in one run from a single power-up. Each level is compared with the mean of its own clean cycles. The ripple fades in and out over one of its periods, and while it is off the run pauses (``stop when`` and ``resume``) and the phase of the next span is set against the last pwm fall, so that the four spans of a level meet the switching cycle 90 degrees apart at any switching frequency. Each span holds one whole cycle more than the earlier bench judged at that level, so that it judges at least as many cycles. The measurement finds the ripple's phase at each judged pwm fall from the ripple itself, and prints the largest gap between those phases at a level as ripple.phase_gap_deg, beside the number of judged cycles at each level and the clean cycles' own spread. It also prints ripple.period_shift_pct, the largest change of a judged period against the clean period at its level.
+
+Both benches now let ngspice's step control work with trtol=1 in place of the default of 7, so that the step shrinks at the trip, the reset and the pwm edges and can be longer over the ramp. The ripple bench holds a step of at most 1 ns, and the tracking bench at most 2 ns. Both use the KLU solver, which at tt took about a tenth off a ripple run with its figures within the bench's spread. The tries that led there, in ``signoff sim`` runs at ff_hot on fb72fec's circuit with the single-run ripple bench, are below. The clean spread is the largest difference between two clean cycles at one level, which is the bench's own numerical spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ripple bench at ff_hot
+     - duty_shift_pct
+     - clean spread
+     - period_shift_pct
+     - user time
+   * - 0.5 ns, trtol 7
+     - 0.176%
+     - 0.052%
+     - 0.069%
+     - 290 s
+   * - 0.75 ns, trtol 7
+     - 0.222%
+     - 0.096%
+     - 0.119%
+     - 179 s
+   * - 1 ns, trtol 7
+     - 0.331%
+     - 0.220%
+     - 0.356%
+     - 147 s
+   * - 1 ns, trtol 1
+     - 0.185%
+     - 0.058%
+     - 0.019%
+     - 172 s
+   * - 1.5 ns, trtol 1
+     - 0.208%
+     - 0.047%
+     - 0.020%
+     - 128 s
+   * - 2 ns, trtol 1
+     - 0.268%
+     - 0.046%
+     - 0.019%
+     - 130 s
+
+The user times were taken with other runs beside them and compare only with each other. With trtol 1 the period shift falls to a third, so most of the 0.06% that the finer fixed step read was the integration's.
+
+The table below gives both benches' figures on fb72fec's circuit, the earlier benches' from the fresh-clone run of fb72fec and the present benches' from the fresh-clone run of 5ee31dc, which changed the benches and not the circuit. The cycles are the fewest judged at one phase at the 10, 50 and 90% levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - earlier ripple bench
+     - its clean spread
+     - its cycles
+     - present ripple bench
+     - its clean spread
+     - its cycles
+   * - tt
+     - 0.123%
+     - 0.064%
+     - 8, 4, 4
+     - 0.083%
+     - 0.046%
+     - 9, 4, 4
+   * - ss_cold
+     - 0.257%
+     - 0.099%
+     - 4, 2, 3
+     - 0.202%
+     - 0.061%
+     - 5, 3, 3
+   * - ff_hot
+     - 0.175%
+     - 0.100%
+     - 13, 5, 5
+     - 0.185%
+     - 0.058%
+     - 13, 6, 6
+   * - fs_cold_low
+     - 0.225%
+     - 0.088%
+     - 10, 5, 5
+     - 0.174%
+     - 0.010%
+     - 10, 6, 6
+   * - sf_cold_low
+     - 0.462%
+     - 0.067%
+     - 10, 5, 5
+     - 0.435%
+     - 0.007%
+     - 11, 6, 6
+   * - ss_cold sample 1
+     - 0.134%
+     - 0.099%
+     - 4, 3, 2
+     - 0.105%
+     - 0.023%
+     - 5, 3, 3
+   * - ss_cold sample 2
+     - 0.112%
+     - 0.234%
+     - 4, 2, 2
+     - 0.154%
+     - 0.152%
+     - 4, 3, 3
+   * - ss_cold sample 3
+     - 0.245%
+     - 0.041%
+     - 4, 2, 2
+     - 0.238%
+     - 0.021%
+     - 5, 3, 3
+   * - ss_cold sample 4
+     - 0.125%
+     - 0.081%
+     - 3, 2, 2
+     - 0.203%
+     - 0.025%
+     - 4, 3, 3
+   * - ss_cold sample 5
+     - 0.142%
+     - 0.229%
+     - 4, 3, 3
+     - 0.214%
+     - 0.144%
+     - 4, 3, 3
+   * - ss_cold sample 6
+     - 0.139%
+     - 0.061%
+     - 4, 2, 3
+     - 0.145%
+     - 0.027%
+     - 5, 3, 3
+
+The earlier bench's figures and clean spreads were recomputed from its run folders with its own measurement, and its own post step had printed the same duty shifts. Every figure agrees within the larger of the two benches' clean spreads except ss_cold samples 4 and 5, which the present bench reads 0.078 and 0.072% higher. The present bench read 0.207 and 0.215% for those samples with a fixed step of 0.5 ns too, so the difference is the bench's coverage and not its step: the earlier bench's four runs met the switching cycle at four phases set against power-up, which at these samples fell close together, while the present bench sets them 90 degrees apart against the cycle. ripple.phase_gap_deg reads 29 to 85 degrees over these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ftrack.lin_err_pct
+     - earlier bench, 0.5 ns
+     - present bench, 2 ns with trtol 1
+   * - tt
+     - 1.654%
+     - 1.631%
+   * - ss_cold
+     - 1.339%
+     - 1.336%
+   * - ff_hot
+     - 1.861%
+     - 1.889%
+
+f_low_khz and f_high_khz agree within 0.07 kHz and 0.4 kHz. At ff_hot the frequency of every setting lies within 0.03% of the 0.5 ns bench's. The spread of the earlier bench, 0.5 against 0.25 ns at ff_hot, was 0.046% in lin_err_pct.
+

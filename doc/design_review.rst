@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. G1 to G6 were found in the landing with the drawn core and the model, by runs beyond the benches, and M1 to M5 in the plan for the modes and the drawn leaf cells. Those that later work covers are marked as not covered yet. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
+The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. G1 to G6 were found in the landing with the drawn core and the model, by runs beyond the benches, and M1 to M5 in the plan for the modes and the drawn leaf cells. H1 and H2 were found in the landing with the PWM latch and the supply detector's hysteresis, and K1 to K5 in the plan that answered them. Those that later work covers are marked as not covered yet. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
 
 .. list-table::
    :header-rows: 1
