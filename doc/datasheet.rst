@@ -103,7 +103,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 052abde with an empty HOME and the system's python3 first on PATH, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit.
+Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 5ee31dc with an empty HOME and the system's python3 first on PATH, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +126,12 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - frequency against IB3, worst from the line
      - freq_tracking
      - at most 3%
-     - 1.86%
+     - 1.89%
      - ff_hot
    * - lowest frequency of the setting range
      - freq_tracking_low
      - at most 250 kHz
-     - 224.2 kHz
+     - 224.1 kHz
      - ff_hot
    * - highest frequency of the setting range
      - freq_tracking_high
@@ -156,7 +156,7 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - duty shift from 50 mVpp at 20 MHz on vdd, cycle by cycle
      - ripple_duty
      - at most 0.5% abs
-     - 0.257%
+     - 0.202%
      - ss_cold
    * - retrace share of the period
      - retrace
@@ -209,7 +209,7 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
      - 0.182%
      - tt
 
-The project's own rows are held in the same run. pwm never went high before bias_ok or before vfs was up in any of four power-up orders (pwm_low_until_ready). The duty at mid-window stayed within 46.87 to 53.77% over ten mismatch samples at each of ss_cold and ff_hot (function_mismatch_corners), and the model agreed with the transistors within 0.094% at ss_cold and 0.40% at ff_hot (model_agreement_corners, at most 1% abs). Over six mismatch samples of the ripple bench at each of ss_cold and ff_hot the worst duty shift was 0.245% (ripple_mismatch, at most 0.5% abs), and the ripple bench gave 0.225% at fs, −40 C, 1.62 V with resistors and capacitors low (ripple_crossing in signoff/crossing.toml). The rows of the supply detector and the latch are given in their sections below. The stretch row edge_jitter prints the jitter estimate at each corner, with no limit. All six planted faults were caught: an error amplifier without its Miller capacitor (ea_phase_margin), a bias_ok that ignores IFS (pwm_low_until_ready), swapped comparator inputs in the top level (model_agreement), a supply detector without hysteresis (uvlo_clean), a comparator without its preset (no_skip, 25 skipped cycles at ff_hot), and a crossed OTA1 input pair in the layout (LVS of signoff/sawtooth.toml).
+The project's own rows are held in the same run. pwm never went high before bias_ok or before vfs was up in any of four power-up orders (pwm_low_until_ready). The duty at mid-window stayed within 46.87 to 53.77% over ten mismatch samples at each of ss_cold and ff_hot (function_mismatch_corners), and the model agreed with the transistors within 0.094% at ss_cold and 0.40% at ff_hot (model_agreement_corners, at most 1% abs). Over six mismatch samples of the ripple bench at each of ss_cold and ff_hot the worst duty shift was 0.238% (ripple_mismatch, at most 0.5% abs), and the period moved by at most 0.087% under the ripple (ripple_period, at most 0.5% abs). In signoff/crossing.toml the ripple bench gave 0.174% at fs, −40 C, 1.62 V and 0.435% at sf, −40 C, 1.62 V, both with resistors and capacitors low (ripple_crossing), and 0.297 to 0.478% over four mismatch samples at the latter (ripple_crossing_mismatch), each against 0.5%. The stretch row ripple_margin holds the same figure against the 0.35% that the ripple budget is designed for, and is missed at sf_cold_low. The rows of the supply detector and the latch are given in their sections below. The stretch row edge_jitter prints the jitter estimate at each corner, with no limit. All six planted faults were caught: an error amplifier without its Miller capacitor (ea_phase_margin), a bias_ok that ignores IFS (pwm_low_until_ready), swapped comparator inputs in the top level (function, duty about 2%), a supply detector without hysteresis (uvlo_clean), a comparator without its preset (no_skip, 25 skipped cycles at ff_hot), and a crossed OTA1 input pair in the layout (LVS of signoff/sawtooth.toml).
 
 Model
 -----
@@ -262,7 +262,7 @@ The largest difference, 0.40% at ff_hot, lies at the 0.30 V point, where ea_out 
 
 .. image:: duty_transfer.png
 
-The duty transfer at three corners, the model's 101 points against the transistors' points of the duty bench. This plot and the four below are drawn by doc/plots.py (``make plots``) from the run folders of the fresh-clone run of 052abde, whose model bench gave the model's parameters. The model has no minimum on-time, so at the lowest controls it reaches 0% where the transistors keep one short pulse a period.
+The duty transfer at three corners, the model's 101 points against the transistors' points of the duty bench. This plot and the four below are drawn by doc/plots.py (``make plots``) from the run folders of the fresh-clone run of 5ee31dc, whose model bench gave the model's parameters. The model has no minimum on-time, so at the lowest controls it reaches 0% where the transistors keep one short pulse a period.
 
 .. image:: frequency_setting.png
 
@@ -273,14 +273,14 @@ Frequency over temperature
 
 .. image:: frequency_temperature.png
 
-The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of 052abde.
+The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of 5ee31dc.
 
 Supply ripple
 -------------
 
 .. image:: ripple_cycles.png
 
-The duty change of each judged cycle at tt with 50 mVpp at 20 MHz on vdd, at four ripple phases and three control levels, against the clean cycle that starts nearest to it, from the ripple bench of the fresh-clone run of 052abde. The dashed lines are the row's limit.
+The duty change of each judged cycle at tt with 50 mVpp at 20 MHz on vdd, at four ripple phases and three control levels, against the mean of the clean cycles at its level, from the ripple bench of the fresh-clone run of 5ee31dc. The dashed lines are the row's limit.
 
 The duty shifts by the ripple at the comparator, less D times the ripple at VH and (1 − D) times that at v0, over the window. The architecture gives these 1.3, 0.7 and 0.5 mV of a 2.5 mV budget. The pairs of OTA1 and OTA2 sit in a well of their own, which takes vdd through 34 kohm and is held to vss by 1.8 pF, because the well's capacitance to the threshold node and the pairs' body effect carried most of vdd's ripple into VH. The 20 MHz amplitudes that the ripple bench printed in the same run are below.
 
@@ -291,27 +291,35 @@ The duty shifts by the ripple at the comparator, less D times the ripple at VH a
      - tt
      - ss_cold
      - ff_hot
+     - fs_cold_low
+     - sf_cold_low
    * - VH
-     - 0.55
-     - 1.00
+     - 0.54
+     - 1.02
      - 0.51
+     - 1.01
+     - 2.01
    * - v0
      - 0.24
-     - 0.34
-     - 0.25
+     - 0.35
+     - 0.24
+     - 0.33
+     - 0.63
    * - ea_out
-     - 0.90
+     - 0.88
      - 0.93
-     - 0.91
+     - 0.90
+     - 0.59
+     - 0.70
 
-At ss_cold VH's ripple gives 0.90 mV at the 90% level, above its share of 0.7 mV, while v0 stays within its share and ea_out within the comparator's, and the worst duty shift, 0.26%, stays within the 0.5% that the whole budget stands for. doc/design_notes.rst records the two paths that remain at ss_cold and what was tried on them.
+VH's ripple is within the 1.0 mV that the design aims for at tt and ff_hot, at that level at ss_cold and fs_cold_low, and twice it at sf_cold_low, where the worst duty shift, 0.435%, is met against 0.5% but not against the 0.35% of ripple_margin. doc/design_notes.rst records the paths into VH found there and what was tried on them.
 
 Start-up
 --------
 
 .. image:: startup.png
 
-Power-up at tt with vdd, vref and vfs ramped together in 10 us, from the startup bench of the fresh-clone run of 052abde. pwm stays low until bias_ok rises, 10.5 us after the start, and the first pulse begins with the first ramp as the reset is released.
+Power-up at tt with vdd, vref and vfs ramped together in 10 us, from the startup bench of the fresh-clone run of 5ee31dc. pwm stays low until bias_ok rises, 10.5 us after the start, and the first pulse begins with the first ramp as the reset is released.
 
 PWM latch
 ---------

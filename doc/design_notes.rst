@@ -349,7 +349,7 @@ Both benches now let ngspice's step control work with trtol=1 in place of the de
      - 0.019%
      - 130 s
 
-The user times were taken with other runs beside them and compare only with each other. With trtol 1 the period shift falls to a third, so most of the 0.06% that the finer fixed step read was the integration's.
+The first row comes from the same bench before its set-up run was lengthened from 10 to 12 us. The user times were taken with other runs beside them and compare only with each other. With trtol 1 the period shift falls to a third, so most of the 0.06% that the finer fixed step read was the integration's.
 
 The table below gives both benches' figures on fb72fec's circuit, the earlier benches' from the fresh-clone run of fb72fec and the present benches' from the fresh-clone run of 5ee31dc, which changed the benches and not the circuit. The cycles are the fewest judged at one phase at the 10, 50 and 90% levels.
 
@@ -441,7 +441,7 @@ The table below gives both benches' figures on fb72fec's circuit, the earlier be
      - 0.027%
      - 5, 3, 3
 
-The earlier bench's figures and clean spreads were recomputed from its run folders with its own measurement, and its own post step had printed the same duty shifts. Every figure agrees within the larger of the two benches' clean spreads except ss_cold samples 4 and 5, which the present bench reads 0.078 and 0.072% higher. The present bench read 0.207 and 0.215% for those samples with a fixed step of 0.5 ns too, so the difference is the bench's coverage and not its step: the earlier bench's four runs met the switching cycle at four phases set against power-up, which at these samples fell close together, while the present bench sets them 90 degrees apart against the cycle. ripple.phase_gap_deg reads 29 to 85 degrees over these runs.
+The earlier bench's figures and clean spreads were recomputed from its run folders with its own measurement, and its own post step had printed the same duty shifts. Every figure agrees within the larger of the two benches' clean spreads except ss_cold samples 4 and 5, which the present bench reads 0.078 and 0.072% higher. With a fixed step of 0.5 ns, in the fresh-clone run of 6dc379e, the present bench read 0.207 and 0.215% for those samples too, so the difference is the bench's coverage and not its step: the earlier bench's four runs met the switching cycle at four phases set against power-up, which at these samples fell close together, while the present bench sets them 90 degrees apart against the cycle. ripple.phase_gap_deg reads 29 to 85 degrees over these runs.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +461,27 @@ The earlier bench's figures and clean spreads were recomputed from its run folde
 
 f_low_khz and f_high_khz agree within 0.07 kHz and 0.4 kHz. At ff_hot the frequency of every setting lies within 0.03% of the 0.5 ns bench's. The spread of the earlier bench, 0.5 against 0.25 ns at ff_hot, was 0.046% in lin_err_pct.
 
+Ripple phases set against time
+------------------------------
+
+The first single-run ripple bench stepped the ripple's phase by 90 degrees against time, at spans that start at the ripple's own zero crossings. The switching cycle had walked by an unknown amount between spans, so at sf_cold_low, where the ripple moves by about half its period from one switching period to the next, the phases at the judged pwm falls left a gap of 106 degrees. Each span's phase is now set against the last pwm fall before it, which gave gaps of 29 to 85 degrees over the runs of the table above.
+
+Phase vector spoiled by ``alter``
+---------------------------------
+
+The bench first wrote the phase source's own node, which ``alter`` sets while the run is paused. wrdata then gave nan at some points of that column and the measurement refused the run, though the ripple itself was sound. The measurement now takes each span's phase from ten periods of the ripple on vdd.
+
+Spans of the slowest mismatch samples
+-------------------------------------
+
+Two of ss_cold's six mismatch samples gave no value, because their set-up run of 10 us held too few clock edges after 6 us to measure two periods. In another, a span sized from the set-up run's period ended 8 ns before the end of its last cycle, so the 90% level judged two cycles where the earlier bench had judged three. The set-up run now lasts 12 us and measures from 7 us, and each span holds a tenth of a period more.
+
+Tracking bench step grown with the period
+-----------------------------------------
+
+A step that grew with the period from 0.5 ns at the highest setting to 4.5 ns at the lowest, with the default trtol, ran the lowest settings 0.25 to 0.60% fast at ff_hot, and lin_err_pct read 2.12% against 1.86%. The error follows the step itself and not its share of the period, because it arises at the trip and the reset, which last the same few nanoseconds at every setting. With trtol=1 the step shrinks there by itself, and 2 ns over the ramp leaves every setting within 0.03%.
+
+CI time after the first bench changes
+-------------------------------------
+
+With the single-run ripple bench at 0.5 ns and KLU in both long benches, ``.ci/run`` on a fresh clone of 6dc379e took 2,043 s and 10,572 s of user time, 86% of fb72fec's. The ripple bench's judged cycles bound how much shorter its run can be, so the step was taken up again, and trtol=1 allowed 1 ns in the ripple bench and 2 ns in the tracking bench. The swapped-comparator fault had also rerun the model bench, about 400 s a run, in the fault phase. The macro bench's row function catches it in 20 s, since the duty falls to about 2% at every corner.

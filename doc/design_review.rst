@@ -162,3 +162,38 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - low
      - clk is gated by bias_ok and the enable, so that it is low while the macro is disabled or not ready.
      - not covered yet
+   * - H1
+     - ``.ci/run`` on a fresh clone of fb72fec took 36 min 46 s on 8 cores with 206 CPU-minutes of user time. The ripple bench's 17 runs took 109 CPU-minutes, the tracking bench's 8.8-minute runs were the serial tail, crossing.toml ran before pwm_mod.toml began, and the faults ran 6.5 minutes after its rows.
+     - high
+     - The ripple bench runs each level clean and then at four phases in one run from a single power-up. The ripple and tracking benches let the step shrink at fast edges (trtol=1) and hold it to 1 and 2 ns, and use ngspice's KLU solver. The swapped-comparator fault is caught by the macro bench's row function. The configurations run side by side, pwm_mod.toml first, and its longest own rows come first.
+     - ``.ci/run`` on a fresh clone of 5ee31dc, 1,260 s and 7,960 s of user time against 2,519 s and 12,236 s for fb72fec on the same machine (README.md, CI time), with each changed bench compared on fb72fec's circuit in doc/design_notes.rst
+   * - H2
+     - At sf, -40 C, 1.62 V with resistors and capacitors low the ripple bench gave 0.462% without mismatch and up to 0.468% in four mismatch samples, against 0.5%, with 1.77 to 2.25 mV of 20 MHz ripple at VH.
+     - high
+     - The paths into VH at sf_cold_low were found by AC analysis, as doc/design_notes.rst records with what was tried on them. No circuit change has brought VH's ripple to 1.0 mV and the duty shift to 0.35% there, so the circuit is as in fb72fec. The ripple rows hold it at 0.5%, and the stretch row ripple_margin prints it against 0.35%.
+     - ripple_crossing and ripple_crossing_mismatch in signoff/crossing.toml, ripple_period, and ripple_margin (stretch) in both configurations. VH at 1.0 mV and ripple_margin at sf_cold_low are not covered yet
+   * - K1
+     - A CPU target of 60% of fb72fec's could be met only by judging a quarter of the ripple bench's cycles.
+     - high
+     - The target is 75% of fb72fec's CPU time and 22 minutes, and no bench judges fewer cycles, levels or ripple phases.
+     - the ripple bench's cycles at each level against the earlier bench's, in doc/design_notes.rst, and ripple.cycles_low, cycles_middle and cycles_high in every run
+   * - K2
+     - Over mismatch the switching frequency can sit at a whole or half divisor of 20 MHz, where a ripple whose phase only walks by itself meets the same phase in every cycle.
+     - high
+     - The ripple bench sets the phase of each rippled span against the last pwm edge before it, so that the four spans of a level meet the switching cycle 90 degrees apart at any frequency. It finds the ripple's phase at each judged pwm edge from the ripple itself and prints the largest gap as ripple.phase_gap_deg.
+     - ripple (ripple_duty) at every corner and crossing, and the test cases ``tests/cases/ripple_shifted`` and ``ripple_three_phases``
+   * - K3
+     - A row with samples runs only its samples, so adding samples to ripple_crossing would have dropped its nominal runs.
+     - medium
+     - ripple_crossing stays nominal at fs_cold_low and sf_cold_low, and ripple_crossing_mismatch holds four samples at sf_cold_low.
+     - ripple_crossing and ripple_crossing_mismatch in signoff/crossing.toml
+   * - K4
+     - Three configurations started together ask for 24 runs on 8 cores, and the fault phase still follows the rows.
+     - medium
+     - ``make check`` starts crossing.toml and sawtooth.toml beside pwm_mod.toml at nice 10 on 4 cores each, and the fault phase counts in the wall time.
+     - the wall and CPU time that ``make check`` prints for each configuration, in README.md, CI time
+   * - K5
+     - A bench and a circuit changed together hide a bench that sees less.
+     - medium
+     - The present ripple and tracking benches were run on fb72fec's circuit, which this work leaves as it was, and doc/design_notes.rst compares their figures with the earlier benches' at tt, ss_cold, ff_hot, fs_cold_low, sf_cold_low and over ss_cold's six samples.
+     - doc/design_notes.rst, "CI time of the ripple and tracking benches"

@@ -17,19 +17,19 @@ The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 052abde with an empty HOME and the system's python3 first on PATH, which took 28 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/pwm_mod.toml, signoff/sawtooth.toml and signoff/crossing.toml, and signoff/pending was empty.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 5ee31dc with an empty HOME and the system's python3 first on PATH, which took 21 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/pwm_mod.toml, signoff/sawtooth.toml and signoff/crossing.toml, and signoff/pending was empty.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | freq_supply_temp | fstab.dev_pct | at most 5 % | 2.186 | 1.776 | 2.158 |
 | freq_temp_stretch | fstab.temp_dev_pct | at most 2 % (stretch) | 1.443 | 1.127 | 1.706 |
-| freq_tracking | ftrack.lin_err_pct | at most 3 % | 1.654 | 1.339 | 1.861 |
-| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.2 | 121.6 | 224.2 |
-| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1484 | 1147 | 1967 |
+| freq_tracking | ftrack.lin_err_pct | at most 3 % | 1.631 | 1.336 | 1.889 |
+| freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.2 | 121.6 | 224.1 |
+| freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1485 | 1147 | 1967 |
 | duty_linearity | duty.lin_err_pct | at most 2 % abs | 0.1245 | 0.0592 | 0.1228 |
 | duty_span_low | duty.min_pct | at most 10 % | 0.615 | 0.438 | 0.837 |
 | duty_span_high | duty.max_pct | at least 90 % | 98.75 | 98.67 | 98.71 |
-| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.1229 | 0.2566 | 0.1753 |
+| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.0829 | 0.2021 | 0.1853 |
 | retrace | retrace.frac_pct | at most 3 % | 1.356 | 1.335 | 1.659 |
 | ea_gain | ea_loop.gain_db | at least 55 dB | 67.86 | 68.12 | 65.42 |
 | ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 80.0 | 86.66 | 71.96 |
@@ -42,7 +42,9 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 052a
 | model_agreement (model) | model.duty_err_pct | at most 1 % abs | 0.182 |  |  |
 | edge_jitter (stretch, model, estimate) | model.jitter_ps | none | 717 | 1026 | 566 |
 | function_mismatch_corners (own) | macro.duty_mid_pct | 40 to 60 % |  | 46.87 to 53.77 over 10 samples | 47.13 to 52.21 over 10 samples |
-| ripple_mismatch (own) | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.112 to 0.245 over 6 samples | 0.145 to 0.176 over 6 samples |
+| ripple_mismatch (own) | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.105 to 0.238 over 6 samples | 0.131 to 0.171 over 6 samples |
+| ripple_period (own) | ripple.period_shift_pct | at most 0.5 % abs | 0.0216 | 0.0867 | 0.0193 |
+| ripple_margin (own, stretch) | ripple.duty_shift_pct | at most 0.35 % abs | 0.0829 | 0.2021 | 0.1853 |
 | pwm_low_until_ready (own) | startup.early_pwm | at most 0 | 0 | 0 | 0 |
 | model_agreement_corners (own, model) | model.duty_err_pct | at most 1 % abs |  | 0.094 | 0.403 |
 | uvlo_clean (own) | uvlo.toggles | at most 0 | 0 | 0 | 0 |
@@ -55,7 +57,16 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 052a
 
 Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. edge_jitter is the locked stretch row on the jitter estimate, which has no limit. It took the place of a goal on the same figure that signoff could not judge, and with it the project's own row jitter_estimate and that goal's entry in signoff/pending were removed. The estimate comes from .noise, since ngspice has no periodic noise analysis, and doc/datasheet.rst gives its contributions. The model printed 1005.3, 766.5 and 1340.0 kHz at the nominal setting, against 1007.5, 767.5 and 1346.0 kHz on transistors. The minimum on-time, one comparator response, is also the lowest duty, so it sets duty_span_low.
 
-All six planted faults were caught in the same run. They are the error amplifier without its Miller capacitor, bias_ok ignoring IFS, the comparator's inputs swapped in the top level, the supply detector without hysteresis, the comparator without its preset, and a crossed OTA1 pair in the layout. signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 21,299 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.356% at tt, 1.335% at ss_cold and 1.659% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings, and its row ripple_crossing read 0.225% at fs_cold_low (fs, −40 C, 1.62 V, resistors and capacitors low), against 0.5%. That row has since gained sf_cold_low, where `make crossings` at f9d3c8d gave 0.462%, the least margin of the seven crossings.
+All six planted faults were caught in the same run. They are the error amplifier without its Miller capacitor (ea_phase_margin), bias_ok ignoring IFS (pwm_low_until_ready), the comparator's inputs swapped in the top level (function, where the duty fell to about 2%), the supply detector without hysteresis (uvlo_clean), the comparator without its preset (no_skip), and a crossed OTA1 pair in the layout (LVS of signoff/sawtooth.toml). signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 21,299 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.356% at tt, 1.335% at ss_cold and 1.659% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings. At the cold skewed crossings (−40 C, 1.62 V, resistors and capacitors low) its rows read as follows.
+
+| row | figure | limit | fs_cold_low | sf_cold_low |
+|---|---|---|---|---|
+| ripple_crossing | ripple.duty_shift_pct | at most 0.5 % abs | 0.1743 | 0.4353 |
+| ripple_crossing_mismatch | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.297 to 0.478 over 4 samples |
+| ripple_period_crossing | ripple.period_shift_pct | at most 0.5 % abs | 0.0747 | 0.1721 |
+| ripple_margin (stretch) | ripple.duty_shift_pct | at most 0.35 % abs | 0.1743 | 0.4353 (missed) |
+
+ripple_margin holds the ripple bench against the 0.35% that the architecture's ripple budget is designed for, and gates nothing. It is missed at sf_cold_low, where VH carries 2.01 mV of the 20 MHz ripple against the 1.0 mV that the design aims for. doc/design_notes.rst records the paths found there and what was tried.
 
 doc/datasheet.rst gives the electrical characteristics, the model, the plots and the porting from the original circuit. The spread of frequency and duty over 100 mismatch samples at each corner and crossing is recorded in doc/mismatch.rst, the rows at the crossings in doc/crossings.rst, and the model's records over the whole control and setting ranges in doc/model.rst. The layout, its matching and its extracted capacitance against the architecture's budgets are described in doc/sawtooth_layout.rst.
 
@@ -73,7 +84,7 @@ doc/datasheet.rst gives the electrical characteristics, the model, the plots and
 
 ## Use
 
-Set-up and the main job, which builds every netlist from source and runs `signoff run` on each configuration in signoff/:
+Set-up and the main job, which builds every netlist from source and runs `signoff run` on each configuration in signoff/, the three side by side:
 
     make check
 
@@ -86,6 +97,20 @@ The tests of the measurement code:
 The macro holds no synthesised logic, so there is no logic bench and no place-and-route flow to run.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds the rows not met yet with their figures and the parts not built yet.
+
+## CI time
+
+`make check` starts signoff/crossing.toml and signoff/sawtooth.toml at nice 10 on four cores each, beside signoff/pwm_mod.toml on every core, and prints each configuration's wall and CPU time after its report. The fresh-clone run of 5ee31dc named above gave these times on eight cores, with another developer's simulations at nice 19 beside it. The run of fb72fec was made on the same machine just before the changes, with a few of the comparison runs of doc/design_notes.rst beside it for part of its time.
+
+| run | wall time | user CPU time |
+|---|---|---|
+| signoff/pwm_mod.toml, rows and faults | 1,240 s | 6,380 s |
+| signoff/crossing.toml, beside it | 1,239 s | 1,490 s |
+| signoff/sawtooth.toml, beside it | 250 s | 71 s |
+| whole `.ci/run` of 5ee31dc | 1,260 s | 7,960 s |
+| whole `.ci/run` of fb72fec | 2,519 s | 12,236 s |
+
+The architecture's budget for this work is 22 minutes (1,320 s) of wall time and 75% of fb72fec's CPU time, 9,177 s here. The run of 5ee31dc used 65% of it, which leaves about 1,200 s of CPU time for the trim, enable and offset benches and the four extracted cells. The wall time leaves only 60 s, so each of those must shorten the serial tail of the rows or the faults by what it adds. The tail today is the comparator-without-preset fault, whose duty bench runs twice in turn after the rows.
 
 ## Tools
 
