@@ -7,8 +7,9 @@ pwm_mod duty cycle with 50 mVpp at 20 MHz on vdd, cycle by cycle against clean c
 
 * Each control level runs clean first and then with ripple at four phases in turn, all in one run
 * from a single power-up. The ripple fades in and out over one of its periods. While it is off, the
-* run pauses and the phase of the next span is set against the last pwm edge, so that the four spans
-* of a level meet the switching cycle 90 degrees apart whatever the switching frequency.
+* run pauses and the phase of the next span is set against the last pwm fall, 90 degrees on from
+* the span before, so that the spans do not depend on where the switching cycle sits against the
+* ripple.
 .param amplitude=0.025 frequency=20e6
 .param low=0.30 middle=0.50 high=0.70
 .param step_middle=60u step_high=90u

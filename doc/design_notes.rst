@@ -306,7 +306,7 @@ CI time of the ripple and tracking benches
 
 ``.ci/run`` on a fresh clone of fb72fec, run here with the system's python3 first on PATH, took 2,519 s of wall time and 12,236 s of user time, with some of the runs below going on beside it. The ripple bench was over half of that. Each of its runs powered the macro up five times, once for its set-up and once for each of a clean run and four rippled runs of 32 us, and only the last part of each level was judged. The tracking bench held a step of 0.5 ns over nine settings that power up in turn.
 
-The ripple bench now runs each control level clean and then with ripple at four phases in turn, all in one run from a single power-up. Each level is compared with the mean of its own clean cycles. The ripple fades in and out over one of its periods, and while it is off the run pauses (``stop when`` and ``resume``) and the phase of the next span is set against the last pwm fall, so that the four spans of a level meet the switching cycle 90 degrees apart at any switching frequency. Each span holds one whole cycle more than the earlier bench judged at that level, so that it judges at least as many cycles. The measurement finds the ripple's phase at each judged pwm fall from the ripple itself, and prints the largest gap between those phases at a level as ripple.phase_gap_deg, beside the number of judged cycles at each level and the clean cycles' own spread. It also prints ripple.period_shift_pct, the largest change of a judged period against the clean period at its level.
+The ripple bench now runs each control level clean and then with ripple at four phases in turn, all in one run from a single power-up. Each level is compared with the mean of its own clean cycles. The ripple fades in and out over one of its periods, and while it is off the run pauses (``stop when`` and ``resume``) and the phase of the next span is set against the last pwm fall, 90 degrees on from span to span within a level, so that the spans do not depend on where the switching cycle happens to sit against the ripple. Each span holds one whole cycle more than the earlier bench judged at that level, so that it judges at least as many cycles. The measurement finds the ripple's phase at each judged pwm fall from the ripple itself, and prints the largest gap between those phases at a level as ripple.phase_gap_deg, beside the number of judged cycles at each level and the clean cycles' own spread. It also prints ripple.period_shift_pct, the largest change of a judged period against the clean period at its level.
 
 Both benches now let ngspice's step control work with trtol=1 in place of the default of 7, so that the step shrinks at the trip, the reset and the pwm edges and can be longer over the ramp. The ripple bench holds a step of at most 1 ns, and the tracking bench at most 2 ns. Both use the KLU solver, which at tt took about a tenth off a ripple run with its figures within the bench's spread. The tries that led there, in ``signoff sim`` runs at ff_hot on fb72fec's circuit with the single-run ripple bench, are below. The clean spread is the largest difference between two clean cycles at one level, which is the bench's own numerical spread.
 
@@ -441,7 +441,7 @@ The table below gives both benches' figures on fb72fec's circuit, the earlier be
      - 0.027%
      - 5, 3, 3
 
-The earlier bench's figures and clean spreads were recomputed from its run folders with its own measurement, and its own post step had printed the same duty shifts. Every figure agrees within the larger of the two benches' clean spreads except ss_cold samples 4 and 5, which the present bench reads 0.078 and 0.072% higher. With a fixed step of 0.5 ns, in the fresh-clone run of 6dc379e, the present bench read 0.207 and 0.215% for those samples too, so the difference is the bench's coverage and not its step: the earlier bench's four runs met the switching cycle at four phases set against power-up, which at these samples fell close together, while the present bench sets them 90 degrees apart against the cycle. ripple.phase_gap_deg reads 29 to 85 degrees over these runs.
+The earlier bench's figures and clean spreads were recomputed from its run folders with its own measurement, and its own post step had printed the same duty shifts. Every figure agrees within the larger of the two benches' clean spreads except ss_cold samples 4 and 5, which the present bench reads 0.078 and 0.072% higher. With a fixed step of 0.5 ns, in the fresh-clone run of 6dc379e, the present bench read 0.207 and 0.215% for those samples too, so the difference is the bench's coverage and not its step. The earlier bench set its four phases against power-up, and the ripple moved each run's power-up by its own amount, so that the phases at its judged pwm falls left gaps of 85 to 275 degrees at a level over these runs (181 degrees at tt, computed from its run folders as the present measurement does), while the present bench's ripple.phase_gap_deg reads 29 to 85 degrees. The first judged fall of a span can lie one switching period further from the pause than that of the span before it, so the spans' phases are 90 degrees apart only up to one period's walk, and ``make crossings`` at ae2d401 read gaps of 27 to 113 degrees. The gap is printed in every run, and no level is refused for it, since the phases are stepped and not left to walk.
 
 .. list-table::
    :header-rows: 1

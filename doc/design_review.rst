@@ -180,7 +180,7 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
    * - K2
      - Over mismatch the switching frequency can sit at a whole or half divisor of 20 MHz, where a ripple whose phase only walks by itself meets the same phase in every cycle.
      - high
-     - The ripple bench sets the phase of each rippled span against the last pwm edge before it, so that the four spans of a level meet the switching cycle 90 degrees apart at any frequency. It finds the ripple's phase at each judged pwm edge from the ripple itself and prints the largest gap as ripple.phase_gap_deg.
+     - The ripple bench steps its phase by 90 degrees from span to span, each set against the last pwm fall before the span, and does not rely on the walk. It finds the ripple's phase at each judged pwm fall from the ripple itself and prints the largest gap at a level as ripple.phase_gap_deg, 27 to 113 degrees in the runs recorded against 85 to 275 degrees for the earlier bench.
      - ripple (ripple_duty) at every corner and crossing, and the test cases ``tests/cases/ripple_shifted`` and ``ripple_three_phases``
    * - K3
      - A row with samples runs only its samples, so adding samples to ripple_crossing would have dropped its nominal runs.
