@@ -485,3 +485,51 @@ CI time after the first bench changes
 -------------------------------------
 
 With the single-run ripple bench at 0.5 ns and KLU in both long benches, ``.ci/run`` on a fresh clone of 6dc379e took 2,043 s and 10,572 s of user time, 86% of fb72fec's. The ripple bench's judged cycles bound how much shorter its run can be, so the step was taken up again, and trtol=1 allowed 1 ns in the ripple bench and 2 ns in the tracking bench. The swapped-comparator fault had also rerun the model bench, about 400 s a run, in the fault phase. The macro bench's row function catches it in 20 s, since the duty falls to about 2% at every corner.
+
+VH's ripple at the cold skewed crossing
+---------------------------------------
+
+At sf, −40 C, 1.62 V with resistors and capacitors low, the ripple bench reads 0.435% and VH carries 2.01 mV of the 20 MHz ripple, against the 1.0 mV and 0.35% that the design aims for. An AC analysis on the operating point, with the ramp held below VL through an inductor and each block on a supply of its own (benches/vh_supply_ac.sp, run by hand in the ripple bench's run folders of ``make crossings`` at ae2d401 and of the fresh-clone run of 5ee31dc), split VH's 20 MHz amplitude as follows, in mV for 25 mV peak on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply of
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold_low
+     - ss_cold_low
+     - sf_cold_low
+   * - bias bank
+     - 0.21
+     - 0.48
+     - 0.17
+     - 0.59
+     - 1.12
+     - 1.30
+   * - sawtooth core
+     - 0.25
+     - 0.45
+     - 0.26
+     - 0.30
+     - 0.54
+     - 0.62
+   * - comparator
+     - 0.08
+     - 0.08
+     - 0.08
+     - 0.08
+     - 0.10
+     - 0.10
+   * - all together
+     - 0.54
+     - 0.98
+     - 0.50
+     - 0.97
+     - 1.72
+     - 1.98
+
+The three shares add nearly in phase, and the vtoi cells and the error amplifier give less than 0.01 mV. At the cold crossings with low passives the bias bank's share grows most. There IB2's source has the least headroom, so its cascode's channel-length modulation moves IB2 with vdd, as was found at ss_cold.
+
+A bias bank with the IB2 mirror unit widened from 10/8 to 20/8 (M7, M11 and M18), the cascode diode M14 from 4/4 to 6/4, 2 pF of MIM from ib2 to vss, and the IB2 gate-line filter resistor R2 shortened from 103 to 60 um brought VH's ripple to at most 0.79 mV at every corner and cold crossing run. The duty shift did not follow. The earlier ripple bench read 0.461% at sf_cold_low and 0.390% at ss_cold_low, against 0.462 and 0.377% before. With the 2 pF and the longer filter resistor the window also settled more slowly after power-up, and the present bench's clean cycles at the lowest level spread by up to 0.96%. Removing 1.2 mV of VH's ripple leaves the duty shift as it was, so the remaining shift at the 90% level comes mainly from the comparator's side, the ripple on ea_out and at its decision, and not from VH. The bias bank was kept as in fb72fec. Only this one attempt has been made, and ripple_margin stays missed at sf_cold_low (0.435%) and ss_cold_low (0.366%), with VH at 2.01 and 1.76 mV there.
