@@ -2,7 +2,7 @@ pwm_mod 20 MHz supply ripple at VH and v0, each block on a supply of its own
 * Run by hand in a ripple run folder, whose header, netlists and loads it takes from run.sp, with
 * SPICE_USERINIT_DIR on the configuration's spice folder under build/signoff:
 *   sed '/^\.param amplitude/,$d' run.sp > header.spice
-*   ngspice -b vh_supply_ac.sp
+*   ngspice -b ROOT/benches/vh_supply_ac.sp, with ROOT the project's root
 .include header.spice
 
 * inputs as in the ripple bench, the control at mid-window
