@@ -24,6 +24,8 @@ DUTY_CYCLES = 4
 
 RIPPLE_FREQUENCY = 20e6
 RIPPLE_PHASES = ("0", "90", "180", "270")
+RIPPLE_NODES = {"vh_ripple_mv": "v(xmacro.threshold)", "v0_ripple_mv": "v(xmacro.v0)",
+                "ea_out_ripple_mv": "v(ea_out)"}
 
 # the ripple bench's clean cycles at each level, and the time after the ripple starts at a new
 # phase before its cycles are judged, which is several time constants of the supply filters
@@ -261,9 +263,6 @@ def phase_gap(phases):
     """Largest gap in degrees between the ripple's phases at the judged edges, around the circle."""
     ordered = np.sort(np.mod(phases, 360.0))
     return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 360.0]]))))
-
-
-RIPPLE_NODES = {"vh_ripple_mv": "v(xmacro.threshold)", "v0_ripple_mv": "v(xmacro.v0)", "ea_out_ripple_mv": "v(ea_out)"}
 
 
 def read_ripple(folder):
