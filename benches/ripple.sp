@@ -65,18 +65,21 @@ alterparam high=$&level
 * Each phase holds one whole cycle more than fit in 5 us less a quarter period at the middle and
 * high levels, and from the steady start to 16 us less a quarter period at the lowest, so that it
 * judges as many cycles as four runs from power-up did, after 0.25 us for the supply filters to take
-* up the ripple. A tenth of a period more covers the ripple's own lengthening of the period. The lowest level is judged from 3 us after the first pulse, or from 6 us, as in
-* settled() of the measurement.
+* up the ripple. The set-up run's period, taken soon after power-up, can be 3% short at ss_cold, so
+* each span and the clean span are made 5% longer and a tenth of a period more, which also covers the
+* ripple's own lengthening of the period. The lowest level is judged from 3 us after the first pulse,
+* or from 6 us, as in settled() of the measurement.
 let period = two_periods/2
 let steady = first_pulse + 3u
 if steady < 6u
   let steady = 6u
 end
-let clean = 4*period
+* three whole clean cycles
+let clean = 1.05*4*period + 0.1*period
 let settle = 3u
 let lengths = vector(3)
-let lengths[0] = 0.25u + period*(floor((16u - steady)/period - 0.25) + 1.1)
-let lengths[1] = 0.25u + period*(floor(5u/period - 0.25) + 1.1)
+let lengths[0] = 0.25u + period*(1.05*(floor((16u - steady)/period - 0.25) + 1) + 0.1)
+let lengths[1] = 0.25u + period*(1.05*(floor(5u/period - 0.25) + 1) + 0.1)
 let lengths[2] = lengths[1]
 let ons = vector(12)
 let begin = steady + clean

@@ -406,7 +406,7 @@ The rising threshold lies 0.26 V or more below the lowest supply of 1.62 V at ev
 Mismatch
 --------
 
-``make mismatch`` at f9d3c8d ran 100 fixed-seed mismatch samples of the macro bench at each corner and at three crossings, and 20 of the ripple bench at each corner, with the sawtooth core extracted. The record is in doc/mismatch.rst.
+``make mismatch`` at 761ad9c ran 100 fixed-seed mismatch samples of the macro bench at each corner and at three crossings, and 20 of the ripple bench at each corner and at sf_cold_low, with the sawtooth core extracted. The record is in doc/mismatch.rst, which names the run 761ad9c-dirty because the ``make crossings`` run before it had just rewritten doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -424,28 +424,28 @@ Mismatch
      - 49.37
      - 1.88
      - 45.10 to 55.32
-     - 0.17
+     - 0.16
    * - ss_cold
      - 765.6
      - 30.2
      - 50.06
      - 2.12
      - 44.90 to 56.78
-     - 0.26
+     - 0.25 (19 samples)
    * - ff_hot
      - 1344.2
      - 38.5
      - 49.99
      - 1.80
      - 46.14 to 55.56
-     - 0.20
+     - 0.23
 
-Every sample oscillated, every duty lay within 40 to 60%, and every ripple shift within 0.5%. The sigma of the duty at mid-window is 1.8 to 2.1% at every corner and crossing, above the 1.7% that the architecture planned. VH's ripple over the 20 samples reached 0.58 mV at tt, 1.20 mV at ss_cold and 0.53 mV at ff_hot.
+Every sample oscillated, every duty lay within 40 to 60%, and every ripple shift that was measured within 0.5%. The sigma of the duty at mid-window is 1.8 to 2.1% at every corner and crossing, above the 1.7% that the architecture planned. VH's ripple over the 20 samples reached 0.57 mV at tt, 1.19 mV at ss_cold and 0.53 mV at ff_hot. At sf_cold_low the ripple bench's 20 samples read 0.27 to 0.48%, with VH's ripple up to 2.43 mV. ss_cold's sample 15 gave no value, because its clean span at the 90% level held two whole cycles where three are needed, and the bench now gives every span more room, as doc/design_notes.rst records.
 
 Crossings
 ---------
 
-``make crossings`` at f9d3c8d ran the macro, retrace, ea_loop, bias_loop, ripple, duty, chatter and uvlo benches at seven crossings of the specification's ranges, each at 1.62 V:
+``make crossings`` at ae2d401 ran the macro, retrace, ea_loop, bias_loop, ripple, duty, chatter and uvlo benches at seven crossings of the specification's ranges, each at 1.62 V:
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ Crossings
      - 125 C
      - high
 
-Every row was met at each, as recorded in doc/crossings.rst. The least margins were ripple_duty at sf_cold_low, 0.462% against 0.5%, where VH's ripple reached 2.02 mV, and ea_gain at fs_hot_high, 57.56 dB against 55 dB. signoff/crossing.toml holds the row no_lockup, ten mismatch samples at ss_cold_low, ff_hot_high and ss_hot_high, and ripple_crossing at fs_cold_low and sf_cold_low, in every CI run.
+Every row was met at each, as recorded in doc/crossings.rst. The least margins were ripple_duty at sf_cold_low, 0.435% against 0.5%, where VH's ripple reached 2.01 mV, and ea_gain at fs_hot_high, 57.56 dB against 55 dB. The stretch row ripple_margin, which holds the same figure to 0.35%, was missed at sf_cold_low and at ss_cold_low (0.366%, VH 1.76 mV). signoff/crossing.toml holds the row no_lockup, ten mismatch samples at ss_cold_low, ff_hot_high and ss_hot_high, ripple_crossing and ripple_period_crossing at fs_cold_low and sf_cold_low, and ripple_crossing_mismatch, four mismatch samples at sf_cold_low, in every CI run.
 
 Jitter estimate
 ---------------

@@ -533,3 +533,8 @@ At sf, −40 C, 1.62 V with resistors and capacitors low, the ripple bench reads
 The three shares add nearly in phase, and the vtoi cells and the error amplifier give less than 0.01 mV. At the cold crossings with low passives the bias bank's share grows most. There IB2's source has the least headroom, so its cascode's channel-length modulation moves IB2 with vdd, as was found at ss_cold.
 
 A bias bank with the IB2 mirror unit widened from 10/8 to 20/8 (M7, M11 and M18), the cascode diode M14 from 4/4 to 6/4, 2 pF of MIM from ib2 to vss, and the IB2 gate-line filter resistor R2 shortened from 103 to 60 um brought VH's ripple to at most 0.79 mV at every corner and cold crossing run. The duty shift did not follow. The earlier ripple bench read 0.461% at sf_cold_low and 0.390% at ss_cold_low, against 0.462 and 0.377% before. With the 2 pF and the longer filter resistor the window also settled more slowly after power-up, and the present bench's clean cycles at the lowest level spread by up to 0.96%. Removing 1.2 mV of VH's ripple leaves the duty shift as it was, so the remaining shift at the 90% level comes mainly from the comparator's side, the ripple on ea_out and at its decision, and not from VH. The bias bank was kept as in fb72fec. Only this one attempt has been made, and ripple_margin stays missed at sf_cold_low (0.435%) and ss_cold_low (0.366%), with VH at 2.01 and 1.76 mV there.
+
+Clean span of a slow mismatch sample
+------------------------------------
+
+``make mismatch`` at 761ad9c gave no value for ss_cold's mismatch sample 15, because its clean span at the 90% level held two whole cycles where the measurement asks for three. The span lasted four periods as the set-up run measured them from 7 us, 1.272 us each, while the running period at that level was 1.309 us, 2.9% longer, so the fourth rising edge fell 52 ns past the span. The set-up run's period is taken soon after power-up, when the window has not yet settled. The clean span and each rippled span are now 5% longer than that period gives, and a tenth of a period more.

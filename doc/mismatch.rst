@@ -1,7 +1,7 @@
 Mismatch of the whole macro
 ===========================
 
-Written by measure/records.py from `make mismatch` with 100 samples of the macro and 20 of the ripple bench at f9d3c8d. Seeds 1 upwards are drawn by signoff's fixed-seed mismatch on every device, with the sawtooth core taken from its extraction. Frequency f is in kHz and duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above 500 kHz.
+Written by measure/records.py from `make mismatch` with 100 samples of the macro and 20 of the ripple bench at 761ad9c-dirty. Seeds 1 upwards are drawn by signoff's fixed-seed mismatch on every device, with the sawtooth core taken from its extraction. Frequency f is in kHz and duty D at mid-window in %. A run is counted as stalled when clk gave no frequency above 500 kHz.
 
 ===========  =======  =======  =======  =======  =======  ======  =======  =====  =====  =======  =========
 corner       samples  f mean   f sigma  f min    f max    D mean  D sigma  D min  D max  stalled  D outside
@@ -19,14 +19,15 @@ Every seed oscillated, and every duty lies within the row's limits.
 Supply ripple
 -------------
 
-The ripple bench is run on the same seeds with 50 mVpp at 20 MHz on vdd. The duty shift is the worst cycle's change against the clean run, in % abs, over three control levels and four ripple phases. VH max and v0 max are the largest 20 MHz amplitudes at the threshold and the pedestal over the seeds, in mV.
+The ripple bench is run on the same seeds with 50 mVpp at 20 MHz on vdd. The duty shift is the worst cycle's change against the clean cycles at its level, in % abs, over three control levels and four ripple phases. VH max and v0 max are the largest 20 MHz amplitudes at the threshold and the pedestal over the seeds, in mV.
 
-=======  =======  ==========  ===========  =========  =========  ======  ======  ==========
-corner   samples  shift mean  shift sigma  shift min  shift max  VH max  v0 max  over limit
-=======  =======  ==========  ===========  =========  =========  ======  ======  ==========
-ff_hot   20       0.17        0.02         0.15       0.20       0.53    0.25    0
-ss_cold  20       0.18        0.05         0.11       0.26       1.20    0.40    0
-tt       20       0.13        0.02         0.11       0.17       0.58    0.25    0
-=======  =======  ==========  ===========  =========  =========  ======  ======  ==========
+===========  =======  ==========  ===========  =========  =========  ======  ======  ==========
+corner       samples  shift mean  shift sigma  shift min  shift max  VH max  v0 max  over limit
+===========  =======  ==========  ===========  =========  =========  ======  ======  ==========
+ff_hot       20       0.17        0.03         0.13       0.23       0.53    0.25    0
+ss_cold      20       0.18        0.04         0.10       0.25       1.19    0.39    0
+tt           20       0.12        0.02         0.08       0.16       0.57    0.24    0
+sf_cold_low  20       0.40        0.06         0.27       0.48       2.43    0.72    0
+===========  =======  ==========  ===========  =========  =========  ======  ======  ==========
 
-Every seed's duty shift lies within 0.5%.
+At ss_cold, seeds 15 gave no duty shift.

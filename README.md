@@ -92,7 +92,7 @@ The tests of the measurement code:
 
     make test
 
-`make setup`, which both call, makes a virtual environment under build/venv with the system's python3 and installs requirements.txt into it. Every Python step of the build, the benches' post steps, the command benches and the tests run from it, because a system python3 may be externally managed and refuse pip. `.ci/run` installs make, python3 and its venv module where they are missing, runs both commands on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples of the macro at each corner and crossing and 20 of the ripple bench at each corner, 53 minutes with JOBS=8) and `make crossings` (every bench of the crossings at seven crossings, 9 minutes with JOBS=8) are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst. `make model` runs the model bench at the three corners and writes the model's records over the whole control and setting ranges into doc/model.rst. `make plots` draws the datasheet's plots from the run folders of `make check` and `make model`.
+`make setup`, which both call, makes a virtual environment under build/venv with the system's python3 and installs requirements.txt into it. Every Python step of the build, the benches' post steps, the command benches and the tests run from it, because a system python3 may be externally managed and refuse pip. `.ci/run` installs make, python3 and its venv module where they are missing, runs both commands on a fresh machine and prints signoff/pending. `make sim BENCH=macro CORNER=tt` runs one bench at one corner. `make layout` draws the sawtooth core into build/layout. `make mismatch` (100 samples of the macro at each corner and crossing, and 20 of the ripple bench at each corner and at sf_cold_low, about 66 minutes with JOBS=8) and `make crossings` (every bench of the crossings at seven crossings, 9 minutes with JOBS=8) are too long for CI, and they write doc/mismatch.rst and doc/crossings.rst. `make model` runs the model bench at the three corners and writes the model's records over the whole control and setting ranges into doc/model.rst. `make plots` draws the datasheet's plots from the run folders of `make check` and `make model`.
 
 The macro holds no synthesised logic, so there is no logic bench and no place-and-route flow to run.
 
