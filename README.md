@@ -110,6 +110,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | whole `.ci/run` of 5ee31dc | 1,260 s | 7,960 s |
 | whole `.ci/run` of fb72fec | 2,519 s | 12,236 s |
 
+A later fresh-clone run of 99d4e21, whose ripple bench gives each span 5% more time, took 1,734 s of wall time and 9,010 s of user time, 74% of fb72fec's, with three of another developer's simulations at nice 19 beside it throughout, so its wall time is over the budget below and the wall time is not yet held with margin.
+
 The architecture's budget for this work is 22 minutes (1,320 s) of wall time and 75% of fb72fec's CPU time, 9,177 s here. The run of 5ee31dc used 65% of it, which leaves about 1,200 s of CPU time for the trim, enable and offset benches and the four extracted cells. The wall time leaves only 60 s, so each of those must shorten the serial tail of the rows or the faults by what it adds. In that run the fault phase took 365 s after the rows, and its tail was the comparator-without-preset fault, whose duty bench reached its third corner only once the first two had ended.
 
 ## Tools
