@@ -129,8 +129,8 @@ def mismatch(run_line, folders):
                   "VH max", "v0 max", "over limit"]
         text += ["", "Supply ripple", "-------------", "",
                  "The ripple bench is run on the same seeds with 50 mVpp at 20 MHz on vdd. The duty shift "
-                 "is the worst cycle's change against the clean cycles at its level, in % abs, over three control levels "
-                 "and four ripple phases. VH max and v0 max are the largest 20 MHz amplitudes at the "
+                 "is the worst cycle's change against the clean cycles at its level, in % abs, over three "
+                 "control levels and four ripple phases. VH max and v0 max are the largest 20 MHz amplitudes at the "
                  "threshold and the pedestal over the seeds, in mV.", "", table(header, rows), ""]
         text += notes or [f"Every seed's duty shift lies within {limit:g}%."]
     return "\n".join(text) + "\n"
