@@ -17,6 +17,7 @@ xpwm_load load_vdd 0 pwm next_stage
 xclk_load load_vdd 0 clk next_stage
 
 * the 1.8 V, 27 C run comes first and is the reference
+* 16 us holds three whole cycles after 10 us at ss, -40 C, 1.62 V, near 750 kHz
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +28,7 @@ foreach temperature 27 -40 125
     alterparam supply=$level
     reset
     option temp=$temperature
-    tran 1n 13u 0 2n
+    tran 1n 16u 0 2n
     wrdata fstab_{$level}_{$temperature}.txt v(clk)
   end
 end

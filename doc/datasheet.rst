@@ -48,7 +48,7 @@ The integrator charges the ramp capacitor C with IB3, which vfs sets. C sits bet
 
 so f ≈ IB3/(C·R2·IB2) follows IB3 linearly. The window IB2·R2 is a resistor ratio times vref, and the bias bank takes from IB2 a current that rises with temperature, so that IB2·R2 falls at the rate IB3 = vfs/RFS falls. The frequency then holds over temperature without a trim. A copy of IFS/8 is also taken out of IB2, which shrinks the window as IB3 rises and cancels part of the fixed trip delay and reset in each period.
 
-pwm rises as the reset switch opens and falls once the ramp rises above ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. A latch in the comparator lets pwm fall once a period: it is armed while the switch is on and cleared by the comparator's first decision that the ramp is above ea_out, so a disturbance on ea_out cannot start a second pulse. While the switch is on, the comparator's gain stage is held at 'ramp below', so that the first decision of each period is a fresh one and not the previous period's. With ea_out below the ramp's start, pwm therefore still makes one short pulse a period, the comparator's own response, which sets the minimum on-time. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on. Its supply detector has hysteresis: once vdd is seen good, a switch shorts the top unit of the detector's divider, so bias_ok stays high until vdd falls below about 1.21 V. The 135 mV between the two thresholds keeps 50 mVpp of ripple on a slowly moving supply from toggling bias_ok.
+pwm rises as the reset switch opens and falls once the ramp rises above ea_out, so the duty is about (ea_out − v0)/(IB2·R2) and rises with the control voltage. pwm is held low while the reset switch is on, which caps the duty at one less the reset's share of the period. A latch in the comparator lets pwm fall once a period: it is armed while the switch is on and cleared by the comparator's first decision that the ramp is above ea_out, so a disturbance on ea_out cannot start a second pulse. While the switch is on, the comparator's gain stage is held at 'ramp below', so that the first decision of each period is a fresh one and not the previous period's. With ea_out below the ramp's start, pwm therefore still makes one short pulse a period, the comparator's own response, which sets the minimum on-time. bias_ok holds the reset on and pwm low until vdd is above 1.35 V with vref at 0.60 V, and IREF and IFS are both up, because an unbiased comparator could otherwise hold the buck's high-side switch on. Its supply detector has hysteresis: once vdd is seen good, a switch shorts the top unit of the detector's divider, so bias_ok stays high until vdd falls below about 1.21 V. The 135 mV between the two thresholds keeps 50 mVpp of ripple on a slowly moving supply from toggling bias_ok.
 
 Ports
 -----
@@ -143,7 +143,7 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
      - at most 2% abs
      - 0.124%
      - tt
-   * - lowest duty over the control range
+   * - lowest duty, control at 0.20 V (below the input range)
      - duty_span_low
      - at most 10%
      - 0.84%
@@ -360,12 +360,12 @@ The buck's switching couples into ea_out, and a plain comparator then trips seve
      - 0
      - 0
 
-The minimum on-time is also the lowest duty that the macro makes, 0.62% at tt, which sets duty_span_low. In ``signoff sim`` runs of the duty bench at tt at 3c06c13, against the same bench on the plain comparator, the duty from 0.30 to 0.85 V of control lay within 0.11% abs of the plain comparator's. Below 0.29 V the plain comparator's pulses came late or not at all, as its previous decision outlasted the reset: at 0.27 V it gave 0% and the latch gives 3.05%.
+The minimum on-time alone is the duty at the duty bench's first level, a control of 0.20 V below the input range, 0.62% at tt, and it sets duty_span_low there. In ``signoff sim`` runs of the duty bench at tt at 3c06c13, against the same bench on the plain comparator, the duty from 0.30 to 0.85 V of control lay within 0.11% abs of the plain comparator's. Below 0.29 V the plain comparator's pulses came late or not at all, as its previous decision outlasted the reset: at 0.27 V it gave 0% and the latch gives 3.05%.
 
 Supply detector
 ---------------
 
-bias_ok waits for vdd to pass the rising threshold of its supply detector, and it falls again only below the falling threshold. The uvlo bench runs the two vtoi cells and the bias bank, with bias_ok loaded by the gates that it drives in the macro, on a ramp of vdd at 5 mV/us from 1.10 to 1.62 V and back, once without ripple and once with 50 mVpp at 20 MHz. The figures below come from the fresh-clone run of 052abde.
+bias_ok waits for vdd to pass the rising threshold of its supply detector, and it falls again only below the falling threshold. The detector compares 4/9 of vdd with vref, so while vref is still rising bias_ok can rise at a lower vdd. The uvlo bench runs the two vtoi cells and the bias bank, with bias_ok loaded by the gates that it drives in the macro and vref held at 0.60 V, on a ramp of vdd at 5 mV/us from 1.10 to 1.62 V and back, once without ripple and once with 50 mVpp at 20 MHz. The figures below come from the fresh-clone run of 052abde.
 
 .. list-table::
    :header-rows: 1

@@ -46,7 +46,7 @@ At ff_hot, with all inputs rising together, bias_ok and pwm followed vdd from ab
 pwm released at vdd = 0.9 V
 ---------------------------
 
-At ff_hot, with vref and vfs up before vdd, bias_ok rose when vdd reached 0.9 V. The IREF check compares a copy of IREF in a resistor with a logic threshold, and that threshold falls with vdd. A supply check was added to bias_ok. A tap at 4/9 of vdd, from nine equal res_high_po units, is compared with vref by a small differential pair, so bias_ok needs vdd above 1.35 V.
+At ff_hot, with vref and vfs up before vdd, bias_ok rose when vdd reached 0.9 V. The IREF check compares a copy of IREF in a resistor with a logic threshold, and that threshold falls with vdd. A supply check was added to bias_ok. A tap at 4/9 of vdd, from nine equal res_high_po units, is compared with vref by a small differential pair, so bias_ok needs vdd above 1.35 V with vref at 0.60 V.
 
 pwm released while bias_ok was part way up
 ------------------------------------------
@@ -56,7 +56,7 @@ With the inputs rising together at ff_hot, bias_ok rose over about 8 ns, and the
 Benches too short at ss_cold
 ----------------------------
 
-The fstab, ftrack, duty and idd benches first counted cycles from 3 to 5 us after the supply. The bias is up only about 5 us after the supply at ss_cold, where f is near 750 kHz, so those runs held too few whole cycles and their measurements refused them. The measurements now start at 6 us, and the runs were lengthened to hold at least three whole cycles after that at ss_cold.
+The fstab, ftrack, duty and idd benches first counted cycles from 3 to 5 us after the supply. The bias is up only about 5 us after the supply at ss_cold, where f is near 750 kHz, so those runs held too few whole cycles and their measurements refused them. The ftrack, duty and idd measurements now start at 6 us and the fstab measurement at 10 us, past the fast first cycles after the release, and the runs were lengthened to hold at least three whole cycles after that at ss_cold.
 
 Lowest frequency at ff_hot
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. G1 to G6 were found in the landing with the drawn core and the model, by runs beyond the benches, and M1 to M5 in the plan for the modes and the drawn leaf cells. H1 and H2 were found in the landing with the PWM latch and the supply detector's hysteresis, and K1 to K5 in the plan that answered them. Those that later work covers are marked as not covered yet. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
+The plan of the macro was reviewed before any circuit was drawn, by reading the specification and the architecture and by single-device simulations of the kit. Each finding below was shown with a failing case, and the plan was changed before design work began. Two further cases, C1 and C2, were found later by reading the plan against the specification. F1 to F5 were found in the first landing of the whole macro, and P1 to P4 in the plan that followed it, by reading it against signoff's rules and the landed decks. G1 to G6 were found in the landing with the drawn core and the model, by runs beyond the benches, and M1 to M5 in the plan for the modes and the drawn leaf cells. H1 and H2 were found in the landing with the PWM latch and the supply detector's hysteresis, and K1 to K5 in the plan that answered them. N1 was found later by runs beyond the benches, read against the README and the datasheet. Those that later work covers are marked as not covered yet. The last column names the bench and the row of ``signoff/pwm_mod.toml`` that now shows the fix at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan of the macro was reviewed before any circuit was drawn, by reading the 
      - medium
      - The present ripple and tracking benches were run on fb72fec's circuit, which this work leaves as it was, and doc/design_notes.rst compares their figures with the earlier benches' at tt, ss_cold, ff_hot, fs_cold_low, sf_cold_low and over ss_cold's six samples.
      - doc/design_notes.rst, "CI time of the ripple and tracking benches"
+   * - N1
+     - The documents gave the 1.35 V threshold without vref at 0.60 V, the lowest duty from below the input range, and ss_cold's drift with its fast first cycles.
+     - low
+     - Statements corrected, fstab judges cycles from 10 us.
+     - fstab (freq_supply_temp), ``tests/cases/fstab_fast_start``

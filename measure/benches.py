@@ -12,6 +12,10 @@ SETTLE = 3e-6
 # the bias is up by 5 us after the supply at ss_cold, so steady cycles are taken from here on
 BIAS_UP = 6e-6
 
+# The fstab bench takes its cycles from 10 us on, because the first cycles after bias_ok rises
+# at ss, -40 C run fast and would understate the frequency's drift there.
+FSTAB_SETTLED = 10e-6
+
 # the follower, with unity gain above 20 MHz, settles a 50 mV control step well within a microsecond
 DUTY_SETTLE = 1.5e-6
 DUTY_TAIL = 4e-6
@@ -89,7 +93,7 @@ def fstab_frequencies(folder):
         for temperature in ("27", "-40", "125"):
             data = read_table(folder / f"fstab_{level}_{temperature}.txt", ["v(clk)"])
             frequencies[level, temperature] = waveform.frequency(
-                data["time"], data["v(clk)"], float(level) / 2, BIAS_UP, cycles=3)
+                data["time"], data["v(clk)"], float(level) / 2, FSTAB_SETTLED, cycles=3)
     return frequencies
 
 

@@ -23,6 +23,13 @@ def test_macro_reads_frequency_and_duty():
     assert figures["duty_mid_pct"] == pytest.approx(30, abs=0.1)
 
 
+def test_frequency_drift_from_settled_cycles_only():
+    figures = benches.fstab(CASES / "fstab_fast_start", VDD)
+    assert figures["f_ref_khz"] == pytest.approx(1000, rel=1e-6)
+    assert figures["dev_pct"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["temp_dev_pct"] == pytest.approx(1.5, abs=1e-4)
+
+
 def test_steady_duty_of_a_waveform_with_no_edge():
     time = np.array([0, 1e-6, 10e-6])
     assert waveform.steady_duty(time, np.zeros(3), 0.9, 2e-6, 9e-6) == 0

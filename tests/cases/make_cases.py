@@ -44,6 +44,18 @@ def macro_case():
           {"time": grid, "v(pwm)": on_grid(grid, pwm_time, pwm), "v(clk)": on_grid(grid, clk_time, clk)})
 
 
+def fstab_case(name, settled, early, stop=16e-6):
+    """The fstab bench's nine runs, each clocking at its settled frequency from 10 us on; the runs
+    named in early clock faster before 10 us by the factor given."""
+    for (level, temperature), frequency in settled.items():
+        rises, rise = [], 0.5e-6
+        while rise < stop - 20e-9:
+            rises.append(rise)
+            rise += 1 / (frequency * (early.get((level, temperature), 1.0) if rise < 10e-6 else 1.0))
+        clk_time, clk = pulses(rises, [10e-9] * len(rises), stop, high=float(level))
+        write(HERE / name / f"fstab_{level}_{temperature}.txt", {"time": clk_time, "v(clk)": clk})
+
+
 def sawtooth_record(releases, widths, stop, control, reset=15e-9, v0=0.25, window=0.5, delay=1e-9):
     """clk, pwm, ramp and a stepped control on one grid; control is (times, values), and ea_out follows it.
 
@@ -305,6 +317,10 @@ def ripple_case(name, phases=4):
 
 if __name__ == "__main__":
     macro_case()
+    fstab_case("fstab_fast_start", {(level, temperature): 1e6 for level in ("1.8", "1.62", "1.98")
+                                    for temperature in ("27", "-40", "125")}
+               | {("1.62", "-40"): 0.98e6, ("1.8", "-40"): 0.985e6},
+               {("1.62", "-40"): 1.02, ("1.8", "-40"): 1.02})
     duty_case("duty_linear")
     duty_case("duty_bend", bend=1.8)
     duty_case("duty_skip", skips=(0.255, 0.285))

@@ -13,7 +13,7 @@ pwm_mod is a 1 MHz PWM modulator macro for the buck controller of a SKY130 power
  ea_inp, ea_inn ─► error_amp ─ ea_out ─► pwm_comp ─► pwm
 ```
 
-The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm rises as the reset switch opens and falls at the comparator's first decision that the ramp is above ea_out, through a latch that allows one pulse a period. The comparator's gain stage is preset while the switch is on, so that the first decision of each period is a fresh one. bias_ok holds the reset on and pwm low until vdd is above 1.35 V and IREF and IFS are both up, and its supply detector lets go again only below about 1.21 V, so that ripple on a slowly rising supply cannot toggle it.
+The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The capacitor sits on a pedestal v0 of 0.25 V. When the ramp reaches VH = v0 + IB2·R2, the Schmitt trigger closes the reset switch across the capacitor and holds it for a minimum time, so every ramp restarts at v0. The frequency is f = IB3/(C·R2·IB2). The bias bank takes a copy of IFS/8, about 0.31 IB3, out of IB2, so that the window shrinks as IB3 rises and cancels part of the fixed time of each trip and retrace, which would otherwise bend f against IB3. The bias bank draws IB2 with a temperature correction so that IB2·R2 falls with temperature at the rate IB3 falls, and f holds over temperature without a trim. pwm rises as the reset switch opens and falls at the comparator's first decision that the ramp is above ea_out, through a latch that allows one pulse a period. The comparator's gain stage is preset while the switch is on, so that the first decision of each period is a fresh one. bias_ok holds the reset on and pwm low until vdd is above 1.35 V with vref at 0.60 V, and IREF and IFS are both up, and its supply detector lets go again only below about 1.21 V, so that ripple on a slowly rising supply cannot toggle it.
 
 ## Results
 
@@ -55,7 +55,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 5ee3
 | min_on_time (own) | duty.min_on_ns | at most 30 ns | 5.74 | 5.04 | 5.66 |
 | no_skip (own) | duty.skipped_cycles | at most 0 | 0 | 0 | 0 |
 
-Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. edge_jitter is the locked stretch row on the jitter estimate, which has no limit. It took the place of a goal on the same figure that signoff could not judge, and with it the project's own row jitter_estimate and that goal's entry in signoff/pending were removed. The estimate comes from .noise, since ngspice has no periodic noise analysis, and doc/datasheet.rst gives its contributions. The model printed 1005.3, 766.5 and 1340.0 kHz at the nominal setting, against 1007.5, 767.5 and 1346.0 kHz on transistors. The minimum on-time, one comparator response, is also the lowest duty, so it sets duty_span_low.
+Empty cells are corners at which the row is not judged. Rows marked as own are the project's, beside the specification's. edge_jitter is the locked stretch row on the jitter estimate, which has no limit. It took the place of a goal on the same figure that signoff could not judge, and with it the project's own row jitter_estimate and that goal's entry in signoff/pending were removed. The estimate comes from .noise, since ngspice has no periodic noise analysis, and doc/datasheet.rst gives its contributions. The model printed 1005.3, 766.5 and 1340.0 kHz at the nominal setting, against 1007.5, 767.5 and 1346.0 kHz on transistors. duty.min_pct is the lowest duty of the duty bench, taken at its first level, a control of 0.20 V, which is below the input range of 0.25 to 0.75 V. There the duty is the minimum on-time alone, one comparator response.
 
 All six planted faults were caught in the same run. They are the error amplifier without its Miller capacitor (ea_phase_margin), bias_ok ignoring IFS (pwm_low_until_ready), the comparator's inputs swapped in the top level (function, where the duty fell to about 2%), the supply detector without hysteresis (uvlo_clean), the comparator without its preset (no_skip), and a crossed OTA1 pair in the layout (LVS of signoff/sawtooth.toml). signoff/sawtooth.toml passed DRC and LVS of the core, with an area of 21,299 um² and core_retrace (core_retrace.frac_pct, at most 3%) of 1.356% at tt, 1.335% at ss_cold and 1.659% at ff_hot. signoff/crossing.toml held every one of ten mismatch samples oscillating at each of its three crossings. At the cold skewed crossings (−40 C, 1.62 V, resistors and capacitors low) its rows read as follows.
 
