@@ -103,7 +103,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 5ee31dc with an empty HOME and the system's python3 first on PATH, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit.
+Each row of the specification is judged at tt, ss_cold and ff_hot. The worst figure of the three corners is given, and for the rows with mismatch samples the worst sample. Every figure comes from the run of ``.ci/run`` on a fresh clone of 5ee31dc with an empty HOME and the system's python3 first on PATH, in which the sawtooth core was simulated from its extraction with wiring capacitance and the other blocks from their schematics, except the model's row, which compares the model with that circuit. The two rows of frequency over supply and temperature come from the same kind of run of fac441d, whose fstab measurement takes only settled cycles.
 
 .. list-table::
    :header-rows: 1
@@ -116,12 +116,12 @@ Each row of the specification is judged at tt, ss_cold and ff_hot. The worst fig
    * - frequency over supply and temperature, against 1.8 V, 27 C
      - freq_supply_temp
      - at most ±5%
-     - 2.19%
-     - tt
+     - 2.27%
+     - ss_cold
    * - frequency over temperature at 1.8 V (stretch)
      - freq_temp_stretch
      - at most ±2%
-     - 1.71%
+     - 1.70%
      - ff_hot
    * - frequency against IB3, worst from the line
      - freq_tracking
@@ -273,7 +273,7 @@ Frequency over temperature
 
 .. image:: frequency_temperature.png
 
-The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of 5ee31dc.
+The frequency of the sawtooth and bias at each supply and temperature, against its own 1.8 V, 27 C run at the same process, from the fstab bench of the fresh-clone run of fac441d.
 
 Supply ripple
 -------------

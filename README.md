@@ -17,19 +17,19 @@ The integrator charges a 5 pF MIM capacitor with IB3, which is set by vfs. The c
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 5ee31dc with an empty HOME and the system's python3 first on PATH, which took 21 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/pwm_mod.toml, signoff/sawtooth.toml and signoff/crossing.toml, and signoff/pending was empty.
+The figures below come from one run of `.ci/run` on a fresh clone of commit fac441d with an empty HOME and the system's python3 first on PATH, which took 15 minutes on eight cores. The sawtooth core was simulated from the extraction of its drawn layout with wiring capacitance, and the other blocks from their schematic netlists. The model's rows compare the model, whose parameters the model bench measured from block simulations in the same run, with that circuit. The verdicts of that run were SIGNOFF PASS for signoff/pwm_mod.toml, signoff/sawtooth.toml and signoff/crossing.toml, and signoff/pending was empty.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| freq_supply_temp | fstab.dev_pct | at most 5 % | 2.186 | 1.776 | 2.158 |
-| freq_temp_stretch | fstab.temp_dev_pct | at most 2 % (stretch) | 1.443 | 1.127 | 1.706 |
+| freq_supply_temp | fstab.dev_pct | at most 5 % | 2.177 | 2.269 | 2.129 |
+| freq_temp_stretch | fstab.temp_dev_pct | at most 2 % (stretch) | 1.490 | 1.530 | 1.698 |
 | freq_tracking | ftrack.lin_err_pct | at most 3 % | 1.631 | 1.336 | 1.889 |
 | freq_tracking_low | ftrack.f_low_khz | at most 250 kHz | 164.2 | 121.6 | 224.1 |
 | freq_tracking_high | ftrack.f_high_khz | at least 1000 kHz | 1485 | 1147 | 1967 |
 | duty_linearity | duty.lin_err_pct | at most 2 % abs | 0.1245 | 0.0592 | 0.1228 |
 | duty_span_low | duty.min_pct | at most 10 % | 0.615 | 0.438 | 0.837 |
 | duty_span_high | duty.max_pct | at least 90 % | 98.75 | 98.67 | 98.71 |
-| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.0829 | 0.2021 | 0.1853 |
+| ripple_duty | ripple.duty_shift_pct | at most 0.5 % abs | 0.1072 | 0.2068 | 0.1871 |
 | retrace | retrace.frac_pct | at most 3 % | 1.356 | 1.335 | 1.659 |
 | ea_gain | ea_loop.gain_db | at least 55 dB | 67.86 | 68.12 | 65.42 |
 | ea_phase_margin | ea_loop.pm_deg | at least 60 deg | 80.0 | 86.66 | 71.96 |
@@ -42,9 +42,9 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 5ee3
 | model_agreement (model) | model.duty_err_pct | at most 1 % abs | 0.182 |  |  |
 | edge_jitter (stretch, model, estimate) | model.jitter_ps | none | 717 | 1026 | 566 |
 | function_mismatch_corners (own) | macro.duty_mid_pct | 40 to 60 % |  | 46.87 to 53.77 over 10 samples | 47.13 to 52.21 over 10 samples |
-| ripple_mismatch (own) | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.105 to 0.238 over 6 samples | 0.131 to 0.171 over 6 samples |
-| ripple_period (own) | ripple.period_shift_pct | at most 0.5 % abs | 0.0216 | 0.0867 | 0.0193 |
-| ripple_margin (own, stretch) | ripple.duty_shift_pct | at most 0.35 % abs | 0.0829 | 0.2021 | 0.1853 |
+| ripple_mismatch (own) | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.101 to 0.225 over 6 samples | 0.158 to 0.210 over 6 samples |
+| ripple_period (own) | ripple.period_shift_pct | at most 0.5 % abs | 0.0222 | 0.0908 | 0.0198 |
+| ripple_margin (own, stretch) | ripple.duty_shift_pct | at most 0.35 % abs | 0.1072 | 0.2068 | 0.1871 |
 | pwm_low_until_ready (own) | startup.early_pwm | at most 0 | 0 | 0 | 0 |
 | model_agreement_corners (own, model) | model.duty_err_pct | at most 1 % abs |  | 0.094 | 0.403 |
 | uvlo_clean (own) | uvlo.toggles | at most 0 | 0 | 0 | 0 |
@@ -61,10 +61,10 @@ All six planted faults were caught in the same run. They are the error amplifier
 
 | row | figure | limit | fs_cold_low | sf_cold_low |
 |---|---|---|---|---|
-| ripple_crossing | ripple.duty_shift_pct | at most 0.5 % abs | 0.1743 | 0.4353 |
-| ripple_crossing_mismatch | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.297 to 0.478 over 4 samples |
-| ripple_period_crossing | ripple.period_shift_pct | at most 0.5 % abs | 0.0747 | 0.1721 |
-| ripple_margin (stretch) | ripple.duty_shift_pct | at most 0.35 % abs | 0.1743 | 0.4353 (missed) |
+| ripple_crossing | ripple.duty_shift_pct | at most 0.5 % abs | 0.1736 | 0.4393 |
+| ripple_crossing_mismatch | ripple.duty_shift_pct | at most 0.5 % abs |  | 0.313 to 0.480 over 4 samples |
+| ripple_period_crossing | ripple.period_shift_pct | at most 0.5 % abs | 0.0745 | 0.1768 |
+| ripple_margin (stretch) | ripple.duty_shift_pct | at most 0.35 % abs | 0.1736 | 0.4393 (missed) |
 
 ripple_margin holds the ripple bench against the 0.35% that the architecture's ripple budget is designed for, and gates nothing. It is missed at sf_cold_low, where VH carries 2.01 mV of the 20 MHz ripple against the 1.0 mV that the design aims for. doc/design_notes.rst records the paths found there and what was tried.
 
@@ -100,19 +100,18 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 ## CI time
 
-`make check` starts signoff/crossing.toml and signoff/sawtooth.toml at nice 10 on four cores each, beside signoff/pwm_mod.toml on every core, and prints each configuration's wall and CPU time after its report. The fresh-clone run of 5ee31dc named above gave these times on eight cores, with another developer's simulations at nice 19 beside it. The run of fb72fec was made on the same machine just before the changes, with a few of the comparison runs of doc/design_notes.rst beside it for part of its time.
+`make check` starts signoff/crossing.toml and signoff/sawtooth.toml at nice 10 on four cores each, beside signoff/pwm_mod.toml on every core, and prints each configuration's wall and CPU time after its report. The fresh-clone run of fac441d named above gave these times on eight cores with no other simulation beside it. The runs of 5ee31dc and fb72fec were made in an earlier session, each with other simulations beside it for part or all of its time. fb72fec is the commit before the benches were made cheaper.
 
 | run | wall time | user CPU time |
 |---|---|---|
-| signoff/pwm_mod.toml, rows and faults | 1,240 s | 6,380 s |
-| signoff/crossing.toml, beside it | 1,239 s | 1,490 s |
-| signoff/sawtooth.toml, beside it | 250 s | 71 s |
+| signoff/pwm_mod.toml, rows and faults | 887 s | 5,025 s |
+| signoff/crossing.toml, beside it | 877 s | 1,139 s |
+| signoff/sawtooth.toml, beside it | 142 s | 42 s |
+| whole `.ci/run` of fac441d | 905 s | 6,217 s |
 | whole `.ci/run` of 5ee31dc | 1,260 s | 7,960 s |
 | whole `.ci/run` of fb72fec | 2,519 s | 12,236 s |
 
-A later fresh-clone run of 99d4e21, whose ripple bench gives each span 5% more time, took 1,734 s of wall time and 9,010 s of user time, 74% of fb72fec's, with three of another developer's simulations at nice 19 beside it throughout, so its wall time is over the budget below and the wall time is not yet held with margin.
-
-The architecture's budget for this work is 22 minutes (1,320 s) of wall time and 75% of fb72fec's CPU time, 9,177 s here. The run of 5ee31dc used 65% of it, which leaves about 1,200 s of CPU time for the trim, enable and offset benches and the four extracted cells. The wall time leaves only 60 s, so each of those must shorten the serial tail of the rows or the faults by what it adds. In that run the fault phase took 365 s after the rows, and its tail was the comparator-without-preset fault, whose duty bench reached its third corner only once the first two had ended.
+The architecture's budget for this work is 22 minutes (1,320 s) of wall time and 75% of fb72fec's CPU time, 9,177 s. The run of fac441d used 51% of the CPU time of fb72fec's run, which leaves about 2,960 s of CPU time and 415 s of wall time for the trim, enable and offset benches and the four extracted cells, though the two runs were made in different sessions. Other simulations beside a run lengthen its wall time most: a fresh-clone run of 99d4e21, with three at nice 19 beside it throughout, took 1,734 s. The fstab runs of fac441d last 16 us, against 13 us before, which adds about 75 s of CPU time. In that run the fault phase took 281 s after the rows.
 
 ## Tools
 
