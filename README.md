@@ -111,7 +111,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | whole `.ci/run` of 5ee31dc | 1,260 s | 7,960 s |
 | whole `.ci/run` of fb72fec | 2,519 s | 12,236 s |
 
-The architecture's budget for this work is 22 minutes (1,320 s) of wall time and 75% of fb72fec's CPU time, 9,177 s. The run of fac441d used 51% of the CPU time of fb72fec's run, which leaves about 2,960 s of CPU time and 415 s of wall time for the trim, enable and offset benches and the four extracted cells, though the two runs were made in different sessions. Other simulations beside a run lengthen its wall time most: a fresh-clone run of 99d4e21, with three at nice 19 beside it throughout, took 1,734 s. The fstab runs of fac441d last 16 us, against 13 us before, which adds about 75 s of CPU time. In that run the fault phase took 281 s after the rows.
+The architecture's budget for this work is 22 minutes (1,320 s) of wall time and 75% of fb72fec's CPU time, 9,177 s. The run of fac441d used 51% of the CPU time of fb72fec's run, which leaves about 2,960 s of CPU time and 415 s of wall time for the trim, enable and offset benches and the four extracted cells, though the two runs were made in different sessions. Other simulations beside a run lengthen its wall time most: a fresh-clone run of 99d4e21, with three at nice 19 beside it throughout, took 1,734 s. The fstab runs of fac441d last 16 us, against 13 us before, which adds about 15 s of CPU time at each corner, three sixteenths of the 79 s that `make sim` of the bench took at ss_cold. In that run the fault phase took 281 s after the rows.
 
 ## Tools
 
